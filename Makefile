@@ -1,0 +1,31 @@
+PYTHON ?= python3
+COSIM_DIR := build/dzcal
+
+all: cosim
+	signoff sim signoff/ldo.toml regulation --corner tt
+
+# LOGIC CO-SIMULATION
+cosim: $(COSIM_DIR)/dzcal_cosim.so $(COSIM_DIR)/dzcal_cosim.inc
+
+# vlnggen names its output after a .v source only, so the .sv build comes out as .so and is renamed.
+$(COSIM_DIR)/dzcal_cosim.so: rtl/dzcal.sv rtl/dzcal_cosim.sv
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -- vlnggen --top-module dzcal_cosim ../../rtl/dzcal.sv ../../rtl/dzcal_cosim.sv
+	mv $(COSIM_DIR)/.so $@
+
+$(COSIM_DIR)/dzcal_cosim.inc: $(COSIM_DIR)/dzcal_cosim.so
+	printf '.param dzcal_cosim_library="%s"\n' "$(abspath $<)" > $@
+
+# SIZING TABLES
+tables:
+	$(PYTHON) sizing/gmid.py
+
+# TESTS
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ldo.toml
+
+clean:
+	rm -rf build
+
+.PHONY: all cosim tables test clean
