@@ -21,27 +21,39 @@ xm2d VDZ VDZ VSS VSS sg13_lv_nmos w=1u l=2u ng=1       ; DAC diode
 
 * STAGE 3
 * The clamp diode stops MP3 near the light-load gate level, so a return has little travel.
-xm3p pc VGP pl VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; switch, the limiter sets the current
-xmplim pl VDAMPP VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 ; 1/27 of the sense copy, damps the pull-up too
+xm3p pc VGP pl VDD sg13_lv_pmos w=4u l=0.13u ng=1     ; switch, the limiters set the current
+xmplim pl VDAMPP pf VDD sg13_lv_pmos w=0.15u l=4u ng=1 ; 1/53 of the sense copy, damps the pull-up too
+xmpfix pf PB VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1     ; 150 nA cap, so heavy loads don't get larger steps
 xm3c PG PG pc VDD sg13_lv_pmos w=4u l=0.13u ng=1       ; clamp, same L as MPASS so it tracks
 xm3n PG VGN nd VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xmdamp nd VDAMP VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 ; 1/27 of the sense diode, 0.7 uA at 20 mA, so a nudge moves PG little
+xmdamp nd VDAMP nf VSS sg13_lv_nmos w=0.15u l=8u ng=1  ; 1/54 of the sense diode, 6 nA at 100 uA
+xmnfix nf NB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1     ; 150 nA cap, so heavy loads don't get larger steps
 
 * BOOST
-* A third inverter on V1, starved four times harder than CSI_P, trips only well past the N edge
-* and pulls PG down hard. Vd drops only once the pair is switched over, so it marks a large positive error.
-xmbdp bd V1 VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1      ; 0.3 of the CSI input device
-xmbdn bd NB VSS VSS sg13_lv_nmos w=2u l=4u ng=2        ; 1 uA, seven times the rest current of xmbdp
-xmbdip bdn bd VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xmbdin bdn bd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmbdbp bdb bdn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xmbdbn bdb bdn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmbdown PG bdb VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ; L-H boost
-xmbup bu VD VDD VDD sg13_lv_pmos w=1u l=2u ng=1        ; quarter of the mirror current
-xmbun bu NB VSS VSS sg13_lv_nmos w=1.5u l=4u ng=1      ; 0.75 uA, trips at 3 uA of mirror current
-xmbuip bun bu VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xmbuin bun bu VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmbupp pc bun VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ; H-L boost, stops at the clamp
+* Two small comparators with a built-in offset of n.Ut.ln4 (about 45 mV) tell a large error from
+* the small ones that the dead zone settles. Below VREF - 45 mV PG is pulled down hard, above
+* VREF + 45 mV it is pulled up to the clamp. The gain of V1 makes it useless for this.
+xmla lad VOUT lt VSS sg13_lv_nmos w=4u l=1u ng=4        ; 4:1 against xmlb sets the offset
+xmlb lo VREF lt VSS sg13_lv_nmos w=1u l=1u ng=1
+xmlc lad lad VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xmld lo lad VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xmlt lt NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; one bias unit, 0.5 uA
+xmlen lsup PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1    ; open until the bias runs, so no boost at start-up
+xmlip lon lo lsup VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; lo rests at VDD and falls only to the tail node, so a PMOS stage follows
+xmlin lon NB VSS VSS sg13_lv_nmos w=0.25u l=4u ng=1    ; 0.12 uA, only while the boost is on
+xmldown PG lon ldn VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; L-H boost
+xmlsc ldn fade VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; fades at heavy load, as VDAMPP falls with the load
+xrfade VDAMPP fade VSS rhigh w=0.5u l=18.5u b=0        ; 50 kOhm and 1 pF, 50 ns, so the boost keeps its strength into a step
+xcfade fade VSS cap_cmim w=25.8u l=25.8u
+
+xmha had VOUT ht VSS sg13_lv_nmos w=1u l=1u ng=1        ; 1:4 against xmhb sets the offset
+xmhb hi VREF ht VSS sg13_lv_nmos w=4u l=1u ng=4
+xmhc had had VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xmhd hi had VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xmht ht NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; one bias unit, 0.5 uA
+xmhip hin hi VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmhin hin NB VSS VSS sg13_lv_nmos w=0.25u l=4u ng=1    ; 0.12 uA at rest
+xmhup pc hin VDD VDD sg13_lv_pmos w=0.6u l=0.26u ng=1  ; H-L boost, stops at the clamp
 
 * LOAD SENSE
 xmsense VDAMP PG VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; 1:300 of MPASS
@@ -60,8 +72,8 @@ xcw2 VGP VSS cparasitic c=3f
 xcw3 VGN VSS cparasitic c=3f
 xcw4 VDAMP VSS cparasitic c=3f
 xcw7 VDAMPP VSS cparasitic c=3f
-xcw8 bd VSS cparasitic c=2f
-xcw9 bu VSS cparasitic c=2f
+xcw8 lo VSS cparasitic c=2f
+xcw9 hi VSS cparasitic c=2f
 xcw5 VD VSS cparasitic c=3f
 xcw6 ns VSS cparasitic c=2f
 .ends ringamp

@@ -149,13 +149,13 @@ def settle(time, values, start, end, tol, dwell):
 
 
 def peak_to_peak(time, values, start, end):
-    times, points = window(time, values, start, end, ("--from", "--to"))
+    _, points = window(time, values, start, end, ("--from", "--to"))
     return (points.max() - points.min()) * 1e3
 
 
 def extreme(time, values, start, end, mode, reference):
     ref = value_at(time, values, reference, "--ref")
-    times, points = window(time, values, start, end, ("--from", "--to"))
+    _, points = window(time, values, start, end, ("--from", "--to"))
     if mode == "min":
         return (ref - points.min()) * 1e3
     return (points.max() - ref) * 1e3

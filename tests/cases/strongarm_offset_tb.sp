@@ -1,4 +1,4 @@
-* StrongARM comparator offset under mismatch at tt
+* strongarm offset testbench: input offset and hysteresis under mismatch at tt
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -6,15 +6,16 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../cells/strongarm.sp
 .option method=gear reltol=1e-4
-.param vdd = 1.2
+.param vsupply=1.2
+.csparam vsupply={vsupply}
 
 * SUPPLIES
-vdda vdda 0 {vdd}
-vddl vddl 0 {vdd}
+vdda vdda 0 {vsupply}
+vddl vddl 0 {vsupply}
 
 * STROBE
 * 20 ns period, so each ramp below gives 80 decisions 0.5 mV apart.
-vclk clks 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
+vclk clks 0 pulse(0 {vsupply} 5n 0.5n 0.5n 9.5n 20n)
 xrclk clks clka 0 rppd w=0.5u l=1.7u b=0                ; 1 kOhm source
 xclkbuf clk clka vddl 0 sg13g2_buf_1
 
@@ -33,7 +34,7 @@ xload outl out vddl 0 sg13g2_buf_1
 set num_threads=1
 save v(out) v(srcp) v(srcm)
 let seeds = 10
-let half = 0.6
+let half = vsupply / 2
 let offset_low = vector(seeds)
 let offset_high = vector(seeds)
 let hysteresis = vector(seeds)
@@ -91,7 +92,7 @@ repeat $&seeds
   end
   let low_mv = offset_low[n] * 1e3
   let high_mv = offset_high[n] * 1e3
-  echo seed = $&seed offset_cm0p5_mv = $&low_mv offset_cm0p9_mv = $&high_mv
+  echo "seed $&seed: offset $&low_mv mV at CM 0.5 V, $&high_mv mV at CM 0.9 V"
   let n = n + 1
 end
 
@@ -101,15 +102,25 @@ let sigma_high_mv = 1e3 * sqrt(mean((offset_high - mean(offset_high))^2) * seeds
 let mean_low_mv = 1e3 * mean(offset_low)
 let mean_high_mv = 1e3 * mean(offset_high)
 let hysteresis_mv = 1e3 * vecmax(hysteresis)
-echo offset_mean_cm0p5_mv = $&mean_low_mv
-echo offset_sigma_cm0p5_mv = $&sigma_low_mv
-echo offset_mean_cm0p9_mv = $&mean_high_mv
-echo offset_sigma_cm0p9_mv = $&sigma_high_mv
-echo hysteresis_max_mv = $&hysteresis_mv
-echo failures = $&failures
-if failures > 0
-  quit 1
+echo "RESULT offset_mean_cm0p5_mv $&mean_low_mv"
+echo "RESULT offset_sigma_cm0p5_mv $&sigma_low_mv"
+echo "RESULT offset_mean_cm0p9_mv $&mean_high_mv"
+echo "RESULT offset_sigma_cm0p9_mv $&sigma_high_mv"
+echo "RESULT hysteresis_max_mv $&hysteresis_mv"
+echo "RESULT failures $&failures"
+
+* LIMITS
+* Loose bounds that catch a lost match or a memory effect, not a specification figure.
+if (sigma_low_mv > 10) or (sigma_high_mv > 10) or (hysteresis_mv > 1)
+  echo "error: offset sigma above 10 mV or hysteresis above 1 mV"
+  let failures = failures + 1
 end
+
+if failures = 0
+  echo "PASS"
+  quit 0
+end
+quit 1
 .endc
 
 .end
