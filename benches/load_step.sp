@@ -1,6 +1,7 @@
-load_step: 100 uA to 20 mA and back with 100 ns edges
+load_step: light to heavy load and back with 100 ns edges
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/ldo.sp
+.param ilow=100u ihigh=20m
 
 * SUPPLY AND INPUTS
 vsupply vdd 0 pwl(0 0 200n {vdd})
@@ -18,7 +19,7 @@ xcout vout 0 cout
 * LOAD
 * Rising edge at 10 us, falling edge at 15.1 us, 5 us holds.
 irefl 0 irefl 100u
-irefh 0 irefh pwl(0 0 10u 0 10.1u 19.9m 15.1u 19.9m 15.2u 0 20.2u 0)
+irefh 0 irefh pwl(0 {ilow-100u} 10u {ilow-100u} 10.1u {ihigh-100u} 15.1u {ihigh-100u} 15.2u {ilow-100u} 20.2u {ilow-100u})
 xload vout 0 irefl irefh load_sink
 
 .option method=gear reltol=1e-4

@@ -23,14 +23,15 @@ xload vout 0 irefl irefh load_sink
 .option method=gear reltol=1e-4
 .tran 2n 14u uic
 .control
-save v(vout) v(ready) v(xdut.xcore.nb)
+save v(vout) v(ready) @n.xdut.xcore.xbias.xmna.nsg13_lv_nmos[ids]
 run
 meas tran vout_pre_en_v min v(vout) from=0 to=1u
 meas tran t_ready_abs when v(ready)=0.5 rise=1
 let t_ready_us = 1e6*(t_ready_abs - 1u)
-echo "t_enable_us = $&t_ready_us"
+echo "t_ready_us = $&t_ready_us"
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vout) v(xdut.xcore.nb)
+let ibias = @n.xdut.xcore.xbias.xmna.nsg13_lv_nmos[ids]
+wrdata startup.txt v(vout) ibias
 .endc
 .end
