@@ -20,6 +20,12 @@ $(COSIM_DIR)/dzcal_cosim.inc: $(COSIM_DIR)/dzcal_cosim.so
 tables:
 	$(PYTHON) sizing/gmid.py
 
+# CALIBRATION SWEEP
+# SAR code against a static sweep of all 64 codes on the replica, and regulation at code 000000.
+# Too long for CI; it rewrites doc/calsweep.rst, failures too.
+calsweep: cosim
+	$(PYTHON) scripts/calsweep.py --corner tt
+
 # TESTS
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -28,4 +34,4 @@ test: cosim
 clean:
 	rm -rf build
 
-.PHONY: all cosim tables test clean
+.PHONY: all cosim tables calsweep test clean

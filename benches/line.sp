@@ -24,14 +24,22 @@ xload vout 0 irefl irefh load_sink
 .option method=gear reltol=1e-4
 .tran 2n 27u uic
 .control
-save v(vdd) v(vout)
+save v(vdd) v(vout) @n.xdut.xcore.xringamp.xm3n.nsg13_lv_nmos[ids] @n.xdut.xcore.xringamp.xm3p.nsg13_lv_pmos[ids]
 run
 meas tran vout_pre_en_v min v(vout) from=0 to=1u
 meas tran vout_max max v(vout) from=7u to=27u
 meas tran vout_min min v(vout) from=7u to=27u
-meas tran vout_up_v find v(vout) when v(vdd)=1.2 rise=1
-meas tran vout_down_v find v(vout) when v(vdd)=1.2 fall=1
+meas tran vout_up_v find v(vout) when v(vdd)=1.2 rise=1 td=7u
+meas tran vout_down_v find v(vout) when v(vdd)=1.2 fall=1 td=7u
 let dvout = 1000*(vout_max - vout_min)
 echo "dvout_mv = $&dvout"
+
+* STAGE-3 CURRENT AT BOTH SUPPLY ENDS
+let i3n = 1e9*abs(@n.xdut.xcore.xringamp.xm3n.nsg13_lv_nmos[ids])
+let i3p = 1e9*abs(@n.xdut.xcore.xringamp.xm3p.nsg13_lv_pmos[ids])
+meas tran i3n_low_na avg i3n from=7u to=7.2u
+meas tran i3p_low_na avg i3p from=7u to=7.2u
+meas tran i3n_high_na avg i3n from=16.9u to=17.1u
+meas tran i3p_high_na avg i3p from=16.9u to=17.1u
 .endc
 .end

@@ -32,6 +32,9 @@ echo "t_ready_us = $&t_ready_us"
 set wr_singlescale
 set wr_vecnames
 let ibias = @n.xdut.xcore.xbias.xmna.nsg13_lv_nmos[ids]
+let ibias_ua = 1e6*ibias
+meas tran ibias_peak_ua max ibias_ua from=1u to=3.3u
+meas tran ibias_final_ua avg ibias_ua from=3.1u to=3.3u
 wrdata startup.txt v(vout) ibias
 .endc
 .end

@@ -30,17 +30,18 @@ xmdamp nd VDAMP nf VSS sg13_lv_nmos w=0.15u l=8u ng=1  ; 1/54 of the sense diode
 xmnfix nf NB VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1     ; 150 nA cap, so heavy loads don't get larger steps
 
 * BOOST
-* Two small comparators with a built-in offset of n.Ut.ln4 (about 45 mV) tell a large error from
-* the small ones that the dead zone settles. Below VREF - 45 mV PG is pulled down hard, above
-* VREF + 45 mV it is pulled up to the clamp. The gain of V1 makes it useless for this.
-xmla lad VOUT lt VSS sg13_lv_nmos w=4u l=1u ng=4        ; 4:1 against xmlb sets the offset
+* Two small comparators with a built-in offset tell a large error from the small ones that the
+* dead zone settles. Below VREF - 25 mV (n.Ut.ln2) PG is pulled down hard, above VREF + 45 mV
+* (n.Ut.ln4) it is pulled up to the clamp. The 70 mV between them keeps the two boosts from
+* answering each other at 1 to 2 mA. The gain of V1 makes it useless for this.
+xmla lad VOUT lt VSS sg13_lv_nmos w=2u l=1u ng=2        ; 2:1 against xmlb sets the offset
 xmlb lo VREF lt VSS sg13_lv_nmos w=1u l=1u ng=1
 xmlc lad lad VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xmld lo lad VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xmlt lt NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; one bias unit, 0.5 uA
+xmlt lt NB VSS VSS sg13_lv_nmos w=2u l=4u ng=2         ; two bias units, 1 uA, for a faster decision
 xmlen lsup PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1    ; open until the bias runs, so no boost at start-up
 xmlip lon lo lsup VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; lo rests at VDD and falls only to the tail node, so a PMOS stage follows
-xmlin lon NB VSS VSS sg13_lv_nmos w=0.25u l=4u ng=1    ; 0.12 uA, only while the boost is on
+xmlin lon NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; 0.5 uA, so the boost lets go within a few ns; flows only while it is on
 xmldown PG lon ldn VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; L-H boost
 xmlsc ldn fade VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; fades at heavy load, as VDAMPP falls with the load
 xrfade VDAMPP fade VSS rhigh w=0.5u l=18.5u b=0        ; 50 kOhm and 1 pF, 50 ns, so the boost keeps its strength into a step
@@ -50,9 +51,9 @@ xmha had VOUT ht VSS sg13_lv_nmos w=1u l=1u ng=1        ; 1:4 against xmhb sets 
 xmhb hi VREF ht VSS sg13_lv_nmos w=4u l=1u ng=4
 xmhc had had VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 xmhd hi had VDD VDD sg13_lv_pmos w=1u l=2u ng=1
-xmht ht NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1         ; one bias unit, 0.5 uA
+xmht ht NB VSS VSS sg13_lv_nmos w=2u l=4u ng=2         ; two bias units, 1 uA, for a faster decision
 xmhip hin hi VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmhin hin NB VSS VSS sg13_lv_nmos w=0.25u l=4u ng=1    ; 0.12 uA at rest
+xmhin hin NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; 0.5 uA at rest, so the boost turns on within a few ns
 xmhup pc hin VDD VDD sg13_lv_pmos w=0.6u l=0.26u ng=1  ; H-L boost, stops at the clamp
 
 * LOAD SENSE

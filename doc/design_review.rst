@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was broken by hand before any design work, and two more cases were found later by
+reading the plan against the specification. Each finding below is stated as its failing case,
+its severity, what the design does about it and the run of this project that covers it. A
+status of "open" means the covering run exists but the figure is not met yet, and the row
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - An output shunt sized on a discharge rate 1000 times too high would burn milliamps at
+       rest and dig a dip of about 250 mV after every heavy-to-light step.
+     - blocker
+     - No shunt. The 100 uA minimum load drains 50 pF at 2 mV/ns, so 200 mV clears in 100 ns.
+     - ``load_step`` (``settle_down_us``, ``vout_min_after_fall_v``, ``cycle_light_mv``) and
+       ``steady`` at 100 uA (``ignd_ua``), every corner. Open: overshoot and settling.
+   * - DR2
+     - A stage-3 rest current of 0.3 uA behind a large VOUT-to-gate gain puts the crossover
+       far above the VOUT pole, so the loop oscillates.
+     - blocker
+     - Output stage deep in its dead zone at rest. Near target both output devices are further
+       limited to nanoamps (MDAMP at 1/54 of the sense diode with a 150 nA cap, and the same on
+       the MP3 side), so a step of the dead-zone controller moves PG by a fraction of a
+       millivolt. Table of A1, A2 and gm3 at tt in the design notes.
+     - ``stability`` (``pm_deg``) and ``steady`` (``cycle_mv``) at 100 uA and 20 mA, every
+       corner. Open at ff_cold (5.8 deg and a 25 mV cycle at 20 mA, 22 mV at 100 uA), ff_hot
+       (44 deg at 20 mA) and ss_hot (2.4 mV cycle at 20 mA).
+   * - DR3
+     - A starved edge at 0.6 uA needs 8 to 20 ns to turn its output device on, so the
+       light-to-heavy delay reaches 11 to 23 ns and the undershoot 310 mV to over 1 V at
+       ss_cold.
+     - blocker
+     - The starved edges are bypassed for large errors. Two offset comparators (about 25 mV
+       below and 45 mV above target) drive PG, so slewing does not depend on I_DZ. MN3 turns
+       on through the unstarved edge of CSI_N.
+     - ``load_step`` prints ``td_ns`` beside ``undershoot_mv`` at every corner. Open: the
+       undershoot is 229 to 235 mV at tt and the fast corners but 357 to 360 mV at the slow
+       ones.
+   * - DR4
+     - With a large floor and a small sense current VDAMP hardly moves at 100 uA, so after a
+       heavy-to-light step MN3 sinks about 145 uA and the output relaxes back and forth.
+     - serious
+     - Sense at 1:300 with a floor of about 20 nA against 330 nA of sense at 100 uA, the
+       return pull-down limited to nanoamps near target, MP3 clamped near the light-load gate
+       level, and the pull-down boost acting only 25 mV below target, 70 mV from the
+       pull-up boost's threshold.
+     - ``load_step`` (``cycle_light_mv``) and ``steady`` at 100 uA, every corner.
+   * - DR5
+     - Inverters starved from opposite rails make the dead zone follow VDD one for one, so
+       the line figure reaches 10.4 mV at ss_hot.
+     - serious
+     - Both inverters starved from VSS, so both edges hang from VDD as V1 does. The stage-1
+       gain is 9 at rest and 18 at most, short of the 60 asked for, because the kit's NMOS
+       output resistance is low. A cascoded pair reached 68 but narrowed the dead zone and
+       grew the limit cycle, so it is not taken yet.
+     - ``line`` prints ``dvout_mv``, VOUT at 1.2 V on both ramps and the stage-3 currents at
+       both supply ends, every corner. Open: 22 to 78 mV, 57 mV at tt. At tt VOUT at 1.2 V
+       reads 901.5 mV on the rising ramp and 895.0 mV on the falling one, and MN3 and MP3
+       carry 7.1 and 0.26 nA at 1.08 V but 75 and 92 nA at 1.32 V, so at the top of the
+       range both output devices conduct at once.
+   * - DR6
+     - A high-impedance replica node read by the comparator cannot settle in one clock, so
+       later decisions read the history, and code 000000 leaves the output stage without
+       starving current.
+     - blocker
+     - Y is reset to VSS at the start of each trial and released at mid-clock, the DAC has a
+       floor unit, EN low resets the code to 100000.
+     - ``make calsweep`` (SAR code against a static sweep of all 64 codes, and regulation
+       with the code tied to 000000), results in ``doc/calsweep.rst``. At tt the SAR code is
+       within 1 LSB of the static answer with no test current (22 against 22.78) and at the
+       ends, and the regulator holds at code 000000. It misses at 4.5 LSB by 1.01 LSB and at
+       31.5 and 40.5 LSB by 32 and 23 LSB. Open.
+   * - DR7
+     - A beta multiplier on rhigh runs at 0.53 of typical at ss_cold, so every delay grows by
+       half and the undershoot misses.
+     - serious
+     - Bias on rppd with a long degenerated device, 0.87 to 1.19 of typical over the five
+       corners, stage-1 tail 4 uA.
+     - ``startup`` (``t_bias_us``, and the NB diode current ``ibias_final_ua``, 0.48 uA at tt
+       with a peak of 0.83 uA) and ``load_step`` at ss_cold.
+   * - DR8
+     - A 0.26 um² MN3 copy differs from the main device by 11 mV at one sigma, about 30 % of
+       current, so the mismatch stretch row can't be met.
+     - serious
+     - Not done yet. The devices that set the calibrated edge are still sized for speed.
+     - ``regulation`` with 10 samples. ``iq_error_pct`` is not printed yet, so the stretch
+       row ``deadzone_mismatch`` is unmeasured.
+   * - DR9
+     - A SAR that samples on the strobe edge takes the previous comparison, and a bench with
+       a zero-delay comparator would pass it.
+     - minor
+     - The decision is captured one edge after the strobe.
+     - ``logic`` bench (comparator 5 ns late, answers 0, 1, 31, 32, 62 and 63) and the
+       planted fault ``tests/faults/sar_strobe_edge.patch``.
+   * - DR10
+     - An ideal load sink pulls VOUT below ground while EN is low.
+     - minor
+     - The load is a pair of kit NMOS mirrors.
+     - Every bench prints ``vout_pre_en_v``. The lowest seen at tt is -2 uV.
+   * - DR11
+     - A plain .op and .ac linearise a rest state that the transient never reaches.
+     - minor
+     - .ac with the tt code tied by kit cells.
+     - ``stability``. The check against a transient small step is not built yet.
+   * - DR12
+     - The CI estimate left out the fault reruns, the flow, the build and the layout checks.
+     - minor
+     - Each bench's time and the CI wall-clock are measured and kept in the README.
+     - README.
+   * - DR13
+     - Half an LSB seen through the inverter's output resistance can be a large share of the
+       edge current at mid-scale.
+     - minor
+     - The DAC spans 100 to 730 nA, about what the corners need. Not yet checked against the
+       corners. The static sweep at tt shows a worse case than this one: the replica's net
+       current at Y swings from about +740 uA to -0.47 uA within codes 19 to 23 and is flat
+       to a few pA above them, so the replica resolves its crossing only near the natural
+       answer. Open.
+     - ``make calsweep``.
+   * - DR14
+     - With one DAC current feeding both starving mirrors at a fixed ratio, the code moves
+       both edges together, V1 follows them, and the rest current is left to process and
+       temperature.
+     - serious
+     - The code now starves CSI_N alone and CSI_P has a fixed current, so the code sets the
+       gap. With ``tests/cases/ringamp_gain_tb.sp`` at tt and I_DZ of 120, 320 and 720 nA the
+       N edge moves from 900.8 to 891.9 mV and then below the 890 mV end of the sweep, while
+       the P edge stays at 901.1 mV. The replica still checks the N edge only, so the gap is
+       calibrated on one side and the rest current of MP3 is not. Still open.
+     - ``regulation`` (calibrated code), ``make calsweep``, ``tests/cases/ringamp_gain_tb.sp``.
+   * - DR15
+     - The damping limit holds only at 100 uA. At 1 mA the pass device is still in weak
+       inversion, and a pull-down sized for the undershoot budget moves PG ten times too far
+       in one loop delay, so the loop rings at middle loads.
+     - serious
+     - The near-target pull-down and pull-up are capped at 150 nA at every load, and the
+       fast paths act only 25 mV below and 45 mV above target, with 0.5 uA sinks so that
+       they let go within a few ns. The pull-down boost fades at heavy load
+       through a 50 ns filter on the sense copy.
+     - Own rows ``overshoot_mid``, ``settle_fall_mid`` (20 mA to 1 mA and 5 mA) and
+       ``ripple_mid`` (1, 2 and 5 mA holds; 2 mA is where an earlier pair of boosts rang),
+       at tt.
