@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wrdata import write_table
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "calsweep.py"
 BENCHES = ROOT / "benches"
@@ -18,15 +20,6 @@ SweepError = calsweep.SweepError
 
 
 # HELPERS
-
-def write_table(path, names, columns):
-    """Writes a file laid out as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    rows = np.column_stack(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<15s}" for name in names) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + " \n")
-    return str(path)
 
 
 def static_file(path, y, vref, probe, vout=None, start=3.9e-6, end=6e-6, points=4201):

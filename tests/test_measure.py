@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wrdata import write_table
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "measure.py"
@@ -17,15 +19,6 @@ specification.loader.exec_module(measure)
 
 
 # HELPERS
-
-def write_table(path, names, columns):
-    """Writes a file laid out as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    rows = np.column_stack(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<15s}" for name in names) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + " \n")
-    return str(path)
 
 
 def run(capsys, *argv):

@@ -123,4 +123,5 @@ their middle loads):
 | logic | 1 | under 1 s |
 | flow | 1 | 39 s |
 
-The whole `signoff run signoff/ldo.toml` took 11 min 46 s with `-j 6`.
+The whole `signoff run signoff/ldo.toml` took 11 min 46 s with `-j 6`. The whole CI, `.ci/run` on a
+clean clone with an empty HOME on 8 cores, took 10 min 7 s, of which the spec check took 580 s.
