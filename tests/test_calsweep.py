@@ -1,26 +1,21 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from wrdata import write_table
+from helpers import load_script, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "calsweep.py"
 BENCHES = ROOT / "benches"
 
-specification = importlib.util.spec_from_file_location("calsweep", SCRIPT)
-calsweep = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(calsweep)
+calsweep = load_script("calsweep")
 
 MeasureError = calsweep.MeasureError
 SweepError = calsweep.SweepError
 
 
 # HELPERS
-
 
 def static_file(path, y, vref, probe, vout=None, start=3.9e-6, end=6e-6, points=4201):
     time = np.linspace(start, end, points)

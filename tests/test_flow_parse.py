@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -6,13 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "flow.py"
 
-specification = importlib.util.spec_from_file_location("flow", SCRIPT)
-flow = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(flow)
+flow = load_script("flow")
 
 
 @pytest.fixture

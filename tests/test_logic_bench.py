@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import subprocess
 import sys
@@ -6,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "logic_bench.py"
 
-specification = importlib.util.spec_from_file_location("logic_bench", SCRIPT)
-logic_bench = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(logic_bench)
+logic_bench = load_script("logic_bench")
 
 
 def test_last_line():

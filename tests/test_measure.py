@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import subprocess
 import sys
@@ -7,19 +6,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wrdata import write_table
+from helpers import load_script, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "measure.py"
 
-specification = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(measure)
+measure = load_script("measure")
 
 
 # HELPERS
-
 
 def run(capsys, *argv):
     code = measure.main([str(arg) for arg in argv])

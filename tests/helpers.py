@@ -1,4 +1,17 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+
+
+def load_script(name):
+    """Imports scripts/NAME.py, which is not a package."""
+    specification = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
 
 
 def write_table(path, names, columns):
