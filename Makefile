@@ -13,8 +13,10 @@ $(COSIM_DIR)/dzcal_cosim.so: rtl/dzcal.sv rtl/dzcal_cosim.sv
 	cd $(COSIM_DIR) && ngspice -- vlnggen --top-module dzcal_cosim ../../rtl/dzcal.sv ../../rtl/dzcal_cosim.sv
 	mv $(COSIM_DIR)/.so $@
 
+# The path goes straight into the model line: ngspice lowercases a string passed through .param,
+# which breaks a checkout whose path holds capitals.
 $(COSIM_DIR)/dzcal_cosim.inc: $(COSIM_DIR)/dzcal_cosim.so
-	printf '.param dzcal_cosim_library="%s"\n' "$(abspath $<)" > $@
+	printf '.model calctl_sar d_cosim simulation="%s" delay=200p\n' "$(abspath $<)" > $@
 
 # SIZING TABLES
 tables:

@@ -1,6 +1,6 @@
-* The build writes the library's absolute path into this file as dzcal_cosim_library, because
-* d_cosim opens a relative path from the run folder and expands no $ROOT in a model string.
-* ROOT must name the project's root in every run, standalone ones included.
+* The build writes the SAR's d_cosim model into this file with the library's absolute path,
+* because d_cosim opens a relative path from the run folder and expands no $ROOT in a model
+* string. ROOT must name the project's root in every run, standalone ones included.
 .include $ROOT/build/dzcal/dzcal_cosim.inc
 
 * BRIDGE AND LOGIC MODELS
@@ -10,7 +10,6 @@
 .model calctl_adc adc_bridge in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p
 .model calctl_dac dac_bridge out_low=0 out_high=1.32 out_undef=0.66 input_load=1f
 + t_rise=50p t_fall=50p
-.model calctl_sar d_cosim simulation={dzcal_cosim_library} delay=200p
 
 .subckt calctl VDD VSS CLK EN CMP B0N B1N B2N B3N B4N B5N CAL CALN TRST STROBE READY
 

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was broken by hand before any design work, and two more cases were found later by
-reading the plan against the specification. Each finding below is stated as its failing case,
+Before any design work, three reviewers who had only the specification and the plan worked
+concrete cases through it by hand calculation, and two more cases were found later by reading
+the plan against the specification. Each finding below is stated as its failing case,
 its severity, what the design does about it and the run of this project that covers it. A
 status of "open" means the covering run exists but the figure is not met yet, and the row
 stands in ``signoff/pending``.

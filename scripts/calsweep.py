@@ -276,7 +276,7 @@ def run_job(job):
     if job.folder.exists():
         shutil.rmtree(job.folder)
     job.folder.mkdir(parents=True)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    pdk_root = Path(os.environ["PDK_ROOT"])
     spiceinit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     (job.folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     (job.folder / "deck.sp").write_text(job.deck)

@@ -32,7 +32,7 @@ INV_PMOS = "w=0.3u l=0.13u"
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return Path(os.environ["PDK_ROOT"])
 
 
 def model_dir():

@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
 import run_corners  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 
 
 def run_deck(text):

@@ -62,7 +62,7 @@ def main():
 
     # Run folder with the kit's init file
     args.run_dir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(spiceinit, args.run_dir / ".spiceinit")
 
     passed = failed = 0

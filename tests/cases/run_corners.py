@@ -64,7 +64,7 @@ def parse_results(log):
 
 def run(deck, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    pdk_root = Path(os.environ["PDK_ROOT"])
     shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     # The copy stays beside the original so that its relative includes still resolve.
     copy = deck.parent / f".{deck.stem}_{corner}.sp"
