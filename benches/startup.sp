@@ -26,6 +26,7 @@ xload vout 0 irefl irefh load_sink
 save v(vout) v(ready) @n.xdut.xcore.xbias.xmna.nsg13_lv_nmos[ids]
 run
 meas tran vout_pre_en_v min v(vout) from=0 to=1u
+meas tran vout_peak_v max v(vout) from=1u to=14u
 meas tran t_ready_abs when v(ready)=0.5 rise=1
 let t_ready_us = 1e6*(t_ready_abs - 1u)
 echo "t_ready_us = $&t_ready_us"

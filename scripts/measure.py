@@ -148,6 +148,27 @@ def settle(time, values, start, end, tol, dwell):
     return (entry - start) * 1e6
 
 
+def band_entry(time, values, start, end, low, high, dwell):
+    if not high > low:
+        raise MeasureError("--high must be above --low")
+    times, points = window(time, values, start, end, ("--start", "--end"))
+    outside = np.nonzero((points < low) | (points > high))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == points.size - 1:
+        raise MeasureError(f"the signal is {points[-1]:g} at --end, outside {low:g} to {high:g}")
+    edge = high if points[last] > high else low
+    fraction = (edge - points[last]) / (points[last + 1] - points[last])
+    entry = times[last] + fraction * (times[last + 1] - times[last])
+    if dwell is None:
+        dwell = (end - start) / 10
+    if entry > end - dwell:
+        raise MeasureError(f"the signal enters {low:g} to {high:g} for good only "
+                           f"{end - entry:g} s before --end: it does not settle")
+    return (entry - start) * 1e6
+
+
 def peak_to_peak(time, values, start, end):
     _, points = window(time, values, start, end, ("--from", "--to"))
     return (points.max() - points.min()) * 1e3
@@ -239,6 +260,16 @@ def parser():
     command.add_argument("--dwell", type=spice_number, default=None,
                          help="least settled time before --end, s (default a tenth of the window)")
 
+    command = commands.add_parser("band", help="time to enter a fixed band for good in us")
+    command.add_argument("file")
+    command.add_argument("--signal", required=True)
+    command.add_argument("--start", type=spice_number, required=True, help="start of the edge, s")
+    command.add_argument("--end", type=spice_number, required=True, help="end of the hold, s")
+    command.add_argument("--low", type=spice_number, required=True, help="lower edge of the band")
+    command.add_argument("--high", type=spice_number, required=True, help="upper edge of the band")
+    command.add_argument("--dwell", type=spice_number, default=None,
+                         help="least time inside the band before --end, s (default a tenth of the window)")
+
     command = commands.add_parser("pp", help="peak to peak in mV")
     command.add_argument("file")
     command.add_argument("--signal", required=True)
@@ -288,6 +319,9 @@ def measure(arguments):
     values = real_column(arguments.file, names, data, arguments.signal)
     if arguments.command == "settle":
         return settle(time, values, arguments.start, arguments.end, arguments.tol, arguments.dwell)
+    if arguments.command == "band":
+        return band_entry(time, values, arguments.start, arguments.end, arguments.low, arguments.high,
+                          arguments.dwell)
     if arguments.command == "pp":
         return peak_to_peak(time, values, arguments.start, arguments.end)
     return extreme(time, values, arguments.start, arguments.end, arguments.mode, arguments.ref)

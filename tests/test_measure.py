@@ -110,6 +110,103 @@ def test_settle_fails_when_the_file_stops_early(capsys):
           "--start", "1u", "--end", "20u", "--name", "s")
 
 
+# BAND
+
+def band_args(path, start="1u", end="14u", low="0.882", high="0.918", signal="v(vout)"):
+    return ["band", path, "--signal", signal, "--start", start, "--end", end, "--low", low, "--high", high,
+            "--name", "t_enable_us"]
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    # tau = 1 us after the 1 ns ramp at 1 us: 0.9 V is reached at ln(10) us and 0.99 V at ln(100) us
+    ("0.9", "1.1", math.log(10)),
+    ("0.99", "1.01", math.log(100)),
+])
+def test_band_rc_step_from_ngspice(capsys, low, high, expected):
+    value = value_of(capsys, *band_args(CASES / "measure_rc_tran.txt", end="12u", low=low, high=high,
+                                        signal="v(out)"))
+    assert value == pytest.approx(expected, abs=0.01)
+
+
+def test_band_entry_after_an_overshoot(capsys, tmp_path):
+    # 1.2 V at 1.1 us, back to 0.9 V at 1.5 us: 0.918 V is passed at 1.476 us
+    points = [(0, 0.0), (1e-6, 0.0), (1.1e-6, 1.2), (1.5e-6, 0.9), (14e-6, 0.9)]
+    path = piecewise(tmp_path / "startup.txt", "v(vout)", points)
+    assert value_of(capsys, *band_args(path)) == pytest.approx(0.476, abs=1e-4)
+
+
+def test_band_is_fixed_and_not_taken_from_the_final_value(capsys, tmp_path):
+    # settled at 0.925 V, within 2 % of its own final value but above the band
+    points = [(0, 0.0), (1e-6, 0.0), (1.5e-6, 0.925), (14e-6, 0.925)]
+    path = piecewise(tmp_path / "high.txt", "v(vout)", points)
+    assert "outside" in fails(capsys, *band_args(path))
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_band_off_centre_in_both_orders(capsys, tmp_path, up_first):
+    # Held at 0.91 V, a rise to 0.925 V leaves the band and a dip to 0.89 V does not. The rise
+    # comes back through 0.918 V 46.67 ns after its peak.
+    up, down = (3e-6, 6e-6) if up_first else (6e-6, 3e-6)
+    points = [(0, 0.0), (1e-6, 0.0), (1.5e-6, 0.91)]
+    for centre, peak in sorted([(up, 0.925), (down, 0.89)]):
+        points += [(centre - 0.1e-6, 0.91), (centre, peak), (centre + 0.1e-6, 0.91)]
+    points.append((14e-6, 0.91))
+    path = piecewise(tmp_path / "bumps.txt", "v(vout)", points)
+    expected = (up - 1e-6) * 1e6 + 0.1 * 7 / 15
+    assert value_of(capsys, *band_args(path)) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("bumps, expected", [
+    # the later excursion sets the answer, whichever is larger and whichever side it is on
+    (((3e-6, 0.95), (5e-6, 0.87)), 4.0 + 0.1 * 12 / 30),
+    (((3e-6, 0.87), (5e-6, 0.95)), 4.0 + 0.1 * 32 / 50),
+])
+def test_band_enters_leaves_and_enters_again(capsys, tmp_path, bumps, expected):
+    points = [(0, 0.0), (1e-6, 0.0), (1.5e-6, 0.9)]
+    for centre, peak in bumps:
+        points += [(centre - 0.1e-6, 0.9), (centre, peak), (centre + 0.1e-6, 0.9)]
+    points.append((14e-6, 0.9))
+    path = piecewise(tmp_path / "bumps.txt", "v(vout)", points)
+    assert value_of(capsys, *band_args(path)) == pytest.approx(expected, abs=1e-4)
+
+
+def test_band_fails_when_the_signal_enters_and_leaves_for_good(capsys, tmp_path):
+    points = [(0, 0.0), (1e-6, 0.0), (1.5e-6, 0.9), (8e-6, 0.9), (9e-6, 0.85), (14e-6, 0.85)]
+    path = piecewise(tmp_path / "droop.txt", "v(vout)", points)
+    assert "outside" in fails(capsys, *band_args(path))
+
+
+def test_band_fails_when_the_signal_is_never_inside(capsys, tmp_path):
+    points = [(0, 0.0), (1e-6, 0.0), (2e-6, 0.85), (14e-6, 0.87)]
+    path = piecewise(tmp_path / "low.txt", "v(vout)", points)
+    assert "outside" in fails(capsys, *band_args(path))
+
+
+def test_band_fails_on_a_limit_cycle_across_an_edge(capsys, tmp_path):
+    time = np.linspace(0, 14e-6, 14001)
+    vout = 0.91 + 0.01 * np.sin(2 * np.pi * 5e6 * time)
+    path = write_table(tmp_path / "ring.txt", ["time", "v(vout)"], [time, vout])
+    assert "does not settle" in fails(capsys, *band_args(path, end="13.99u"))
+
+
+def test_band_fails_when_the_entry_comes_too_late(capsys, tmp_path):
+    # inside for the last 0.5 us only, under the default dwell of 1.3 us
+    points = [(0, 0.0), (1e-6, 0.0), (13.5e-6, 0.9), (14e-6, 0.9)]
+    path = piecewise(tmp_path / "slow.txt", "v(vout)", points)
+    assert "does not settle" in fails(capsys, *band_args(path))
+
+
+def test_band_already_inside_is_zero(capsys, tmp_path):
+    path = piecewise(tmp_path / "flat.txt", "v(vout)", [(0, 0.9), (5e-6, 0.91), (14e-6, 0.9)])
+    assert value_of(capsys, *band_args(path)) == 0
+
+
+@pytest.mark.parametrize("low, high", [("0.918", "0.882"), ("0.9", "0.9")])
+def test_band_fails_on_swapped_or_empty_edges(capsys, tmp_path, low, high):
+    path = piecewise(tmp_path / "flat.txt", "v(vout)", [(0, 0.9), (14e-6, 0.9)])
+    fails(capsys, *band_args(path, low=low, high=high))
+
+
 # PEAK TO PEAK
 
 @pytest.mark.parametrize("order", [(0.897, 0.903), (0.903, 0.897)])
@@ -316,6 +413,7 @@ def test_pm_fails_on_a_transient_file(capsys):
 
 COMMANDS = {
     "settle": ["--signal", "v(out)", "--start", "1u", "--end", "12u"],
+    "band": ["--signal", "v(out)", "--start", "1u", "--end", "12u", "--low", "0.99", "--high", "1.01"],
     "pp": ["--signal", "v(out)", "--from", "1u", "--to", "12u"],
     "extreme": ["--signal", "v(out)", "--from", "1u", "--to", "12u", "--mode", "max", "--ref", "0.5u"],
     "delay": ["--out", "v(out)", "--gate", "v(out)", "--ref", "0.5u", "--band", "0.1",
