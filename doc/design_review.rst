@@ -150,3 +150,63 @@ stands in ``signoff/pending``.
      - Own rows ``overshoot_mid``, ``settle_fall_mid`` (20 mA to 1 mA and 5 mA) and
        ``ripple_mid`` (1, 2 and 5 mA holds; 2 mA is where an earlier pair of boosts rang),
        at tt.
+
+Review of the revision for the corners
+--------------------------------------
+
+The revision in ``doc/revision.rst`` was read, before it was built, by one reviewer who had
+only the specification and that text. The reviewer worked each case by hand and checked single
+kit devices in ngspice. The findings below are the reviewer's failing cases; the fix column
+says what the design does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR27
+     - The stage-2 inputs at 2u/1u are in moderate inversion, so 0.25 to 1.5 uA moves their
+       VSG by about 103 mV at tt, not n.Ut.ln 6. With the stage-1 gain near 34 at rest the gap
+       at the replica's answer is about 3 mV of VOUT at tt and 2.6 mV at -40 C, and the top
+       code gives only 4.8 mV. The loop then limit-cycles.
+     - blocker
+     - Open. The revision is not built. Trial runs of it (not committed) limit-cycled at
+       20 mA at tt and ff_cold.
+     - ``steady`` (``cycle_mv``) at 100 uA and 20 mA, every corner.
+   * - DR28
+     - With the reference filtered from 0 V at EN, every NMOS input pair is blind until the
+       filtered reference passes about 0.53 V at ss_cold (0.31 to 0.43 us). When the pairs
+       wake up VOUT is still near 0 V under 1 mA, so the pull-down boost trips with a 0.5 V
+       error and VOUT overshoots.
+     - serious
+     - Open. The start-up row ``startup_peak`` (at most 0.95 V, every corner) shows it.
+     - ``startup`` (``vout_peak_v``), every corner.
+   * - DR29
+     - A plain RC on the pull-up boost's gate drive delays its turn-on by 25 ns at tt and
+       52 ns at ss_cold, while a pass device that does not move reaches 200 mV of overshoot
+       10 ns into the heavy-to-light ramp.
+     - serious
+     - The RC hold on the boost is not built. Overshoot stays open.
+     - ``load_step`` (``overshoot_mv``), every corner.
+   * - DR30
+     - The hold time of such an RC spreads from 51 to 178 ns over the resistor, capacitor and
+       MOS corners, and counts from the release, not from the load ramp.
+     - minor
+     - Not built (DR29).
+     - ``load_step``.
+   * - DR31
+     - The filtered reference reaches 1 mV of VREF after 6.8 tau: 2.04 us at typical but
+       3.26 us at the slow resistor and capacitor corners, after the SAR has started.
+     - minor
+     - The soft start is not built (DR28), so the SAR timing is unchanged.
+     - ``startup``, ``regulation`` (calibrated code).
+   * - DR32
+     - The near-target shapes are compared only at tt and ff_cold, while the gap is smallest
+       when cold and the loop delay longest at ss.
+     - minor
+     - Each candidate is run at ss_cold as well, and ss_hot where the boost failed before.
+     - ``steady`` at ss_cold and ss_hot.
