@@ -127,8 +127,11 @@ def window(time, values, start, end, labels):
 
 # MEASUREMENTS
 
-def settle(time, values, start, end, tol, dwell):
+def settle(time, values, start, end, tol, dwell, min_final=None):
     final = value_at(time, values, end, "--end")
+    if min_final is not None and abs(final) < min_final:
+        raise MeasureError(f"the final value {final:g} is below --min-final {min_final:g}: "
+                           "the signal never came up")
     band = tol * abs(final)
     if band <= 0:
         raise MeasureError("the tolerance band is zero: the value at --end is 0 or --tol is not positive")
@@ -257,6 +260,8 @@ def parser():
     command.add_argument("--start", type=spice_number, required=True, help="start of the edge, s")
     command.add_argument("--end", type=spice_number, required=True, help="end of the hold, s")
     command.add_argument("--tol", type=spice_number, default=0.01, help="band, share of the final value")
+    command.add_argument("--min-final", type=spice_number, default=None,
+                         help="smallest final value that counts as running")
     command.add_argument("--dwell", type=spice_number, default=None,
                          help="least settled time before --end, s (default a tenth of the window)")
 
@@ -318,7 +323,8 @@ def measure(arguments):
                      arguments.slew, arguments.window)
     values = real_column(arguments.file, names, data, arguments.signal)
     if arguments.command == "settle":
-        return settle(time, values, arguments.start, arguments.end, arguments.tol, arguments.dwell)
+        return settle(time, values, arguments.start, arguments.end, arguments.tol, arguments.dwell,
+                      arguments.min_final)
     if arguments.command == "band":
         return band_entry(time, values, arguments.start, arguments.end, arguments.low, arguments.high,
                           arguments.dwell)

@@ -105,6 +105,18 @@ def test_settle_fails_on_a_zero_final_value(capsys, tmp_path):
     fails(capsys, "settle", path, "--signal", "v(out)", "--start", "0", "--end", "5u", "--name", "s")
 
 
+def test_settle_min_final_refuses_a_bias_that_never_started(capsys, tmp_path):
+    # a leakage-level current that "settles" at once, and the same shape at 0.5 uA
+    for level, passes in ((2e-9, False), (0.5e-6, True)):
+        path = piecewise(tmp_path / "bias.txt", "ibias", [(0, 0.0), (1e-6, 0.0), (1.5e-6, level), (3.3e-6, level)])
+        argv = ("settle", path, "--signal", "ibias", "--start", "1u", "--end", "3.3u", "--tol", "0.1",
+                "--min-final", "0.1u", "--name", "t_bias_us")
+        if passes:
+            assert value_of(capsys, *argv) == pytest.approx(0.45, abs=0.02)
+        else:
+            assert "never came up" in fails(capsys, *argv)
+
+
 def test_settle_fails_when_the_file_stops_early(capsys):
     fails(capsys, "settle", CASES / "measure_rc_tran.txt", "--signal", "v(out)",
           "--start", "1u", "--end", "20u", "--name", "s")
