@@ -1,7 +1,7 @@
 PYTHON ?= python3
 COSIM_DIR := build/dzcal
 
-all: cosim
+all: cosim layout
 	signoff sim signoff/ldo.toml regulation --corner tt
 
 # LOGIC CO-SIMULATION
@@ -18,6 +18,16 @@ $(COSIM_DIR)/dzcal_cosim.so: rtl/dzcal.sv rtl/dzcal_cosim.sv
 $(COSIM_DIR)/dzcal_cosim.inc: $(COSIM_DIR)/dzcal_cosim.so
 	printf '.model calctl_sar d_cosim simulation="%s" delay=200p\n' "$(abspath $<)" > $@
 
+# LAYOUT
+layout: build/layout/ringamp.gds
+
+build/layout/ringamp.gds: layout/ringamp.py cells/ringamp.sp
+	$(PYTHON) layout/ringamp.py --out $@
+
+# Rewrites doc/ringamp_layout.png from the GDS.
+layout-png: build/layout/ringamp.gds
+	$(PYTHON) layout/render.py --gds $< --out doc/ringamp_layout.png
+
 # SIZING TABLES
 tables:
 	$(PYTHON) sizing/gmid.py
@@ -26,14 +36,31 @@ tables:
 # SAR code against a static sweep of all 64 codes on the replica, and regulation at code 000000.
 # Too long for CI; it rewrites doc/calsweep.rst, failures too.
 calsweep: cosim
-	$(PYTHON) scripts/calsweep.py --corner tt
+	$(PYTHON) scripts/calsweep.py --corner tt --corner ss_cold --corner ff_hot
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of crossings/ldo_crossings.toml. Outside CI;
+# doc/crossings.rst records the results.
+CROSSING_CORNERS := ss_cold_bcs ff_hot_low ff_hot_low_wcs
+CROSSING_RUNS := startup steady:1e-4 steady:0.02 load_step
+
+crossings: cosim
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for run in $(CROSSING_RUNS); do \
+	  bench=$${run%%:*}; load=$${run#*:}; at=""; tag=$$bench; \
+	  if [ "$$load" != "$$run" ]; then at="--at iload=$$load"; tag=$${bench}_$$load; fi; \
+	  signoff sim crossings/ldo_crossings.toml $$bench --corner $$corner $$at \
+	    --out build/crossings/$${tag}_$$corner > build/crossings/$${tag}_$$corner.log 2>&1 || true; \
+	  grep -h "^row\|^$$bench " build/crossings/$${tag}_$$corner.log; \
+	done; done
 
 # TESTS
-test: cosim
+test: cosim layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ringamp.toml
 	signoff run signoff/ldo.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all cosim tables calsweep test clean
+.PHONY: all cosim layout layout-png tables calsweep crossings test clean

@@ -41,10 +41,18 @@ meas tran code_b3n_v find v(xdut.b3n) at=8u
 meas tran code_b2n_v find v(xdut.b2n) at=8u
 meas tran code_b1n_v find v(xdut.b1n) at=8u
 meas tran code_b0n_v find v(xdut.b0n) at=8u
+meas tran vdd_v find v(vdd) at=8u
+
+* CALIBRATED CODE
+* The bits are active low.
+let half = vdd_v/2
+let code = 32*(code_b5n_v lt half) + 16*(code_b4n_v lt half) + 8*(code_b3n_v lt half)
+let code = code + 4*(code_b2n_v lt half) + 2*(code_b1n_v lt half) + (code_b0n_v lt half)
 echo "vout_v = $&vout_100u"
 echo "vout_v = $&vout_1m"
 echo "vout_v = $&vout_10m"
 echo "vout_v = $&vout_20m"
 echo "vout_1ma_v = $&vout_1m"
+echo "code = $&code"
 .endc
 .end

@@ -5,7 +5,8 @@ Operating point at tt
 ---------------------
 
 The ring amplifier rests with V1 between its two edges, both output devices nearly off, and PG
-held by the charge on the pass device's gate. The figures below come from the schematic, from
+held by the charge on the pass device's gate. The figures below are those of the first whole
+circuit, before the corner revision. They come from the schematic, from
 ``tests/cases/ringamp_gain_tb.sp`` at tt (VOUT swept at the stage-1 input with PG held at its
 100 uA level and the DAC at code 22) and from the operating point that the ``stability`` bench
 prints at tt.
@@ -135,3 +136,153 @@ far, each a ``load_step`` run at tt on the schematic:
 
 The clamp at 4 um with the boosts of the previous section gives 277 mV at tt. A pull-up that
 follows the load ramp instead of a switch with a threshold is the next step.
+
+Corner revision
+---------------
+
+The first whole circuit met its rows at tt only. The notes below come from single bench runs on
+the schematic with estimated wire loads, each named by bench, corner and load. The revised plan
+is doc/revision.rst.
+
+- **Stage 1 out of headroom at 1.08 V.** A DC sweep of the ring amplifier alone at tt and
+  1.08 V gave VD = 0.59 V against a tail node of 0.52 to 0.56 V, so V1 moved only 0.11 V over
+  an 80 mV sweep of VOUT and CSI_N never switched. MN3 carried no current at any VOUT, which is
+  the 50 mV low reading of ``line`` at 1.08 V. Fix: mirror 8u/1u (ng=2), pair 2u/1u, stage-2
+  inputs and comparator loads at the mirror's density, comparator pairs at L = 2 um. Both edges
+  then switch at 1.08 V at tt, ss_cold and ff_hot.
+- **Charge kicks from the middle of the stack.** With MN3 and MP3 between PG and their limit
+  devices, the node between switch and limiter charged to a rail while the switch was off and
+  moved PG by about 1 mV at every turn-on, which alone kept a 100 uA hold at tt cycling.
+  Fix: both switches at the rails.
+- **A damping diode that stopped the fade.** Shrinking the VDAMP diode to a quarter raised
+  VDAMPP at heavy load, so the pull-down boost kept its full strength at 20 mA and the two
+  boosts answered each other: 408 mV peak to peak at ff_cold, 20 mA (``steady``). The diode
+  stays 1u/1u.
+- **Charge held in long limit devices.** With 20 nA caps made by long devices (0.15u/16u and
+  0.15u/8u) between the switches and PG, the 20 mA hold cycled by 8.9 mV at tt and 16.7 mV at
+  ff_cold, and the 100 uA hold by 11.2 mV at ff_cold (``steady``). After MN3 opened PG kept
+  falling by 0.75 mV in 200 ns while the node between the limiters rose by 90 mV, and after
+  MP3 opened PG kept rising in the same way, about half of the PG swing. Fix: the limits next
+  to PG are short copies (0.3u/2u) of bias diodes, and the long devices sit in the bias
+  branches. The cycle then fell to 4e-5 mV at tt and 20 mA and to 0.008 mV at ff_cold and
+  100 uA.
+- **Pull-down boost faded during a load ramp.** In the 1 us ramp to 20 mA of ``steady`` VOUT
+  fell to 0.70 V and was still 0.83 V at the start of the hold (tt), because the fading device
+  under the pull-down boost was nearly off (VDAMPP 0.19 V) and only the near-target limit
+  moved PG, at about 70 mV/us of VOUT. Fix: one bias unit (0.5 uA) in parallel with the fading
+  device. The 20 mA hold then reads 1.8 mV peak to peak at tt and 0.17 mV at ss_hot.
+- **Pull-down decision late at ss.** The undershoot read 350 mV at ss_hot and 333 mV at
+  ss_cold (``load_step``, td 11.7 ns at ss_hot). A boost of twice the width alone gave 331 mV
+  at ss_hot. A 2 uA comparator tail, with the doubled boost, gave 273 mV at ss_hot and 234 mV
+  at ss_cold.
+- **Boosts answering each other at 5 mA, ff_cold.** The 5 mA hold swung from 0.81 to 1.18 V
+  with a 43 ns period (``steady``, 377 mV), and already did so before this revision (274 mV in
+  ``load_step`` with ilow = 5 mA). Each boost kept driving PG for 6 to 10 ns after VOUT was
+  back across its threshold, the pull-down one at about 64 uA, because its gate was emptied by
+  a 0.5 uA sink. Fix: a 2 uA sink that flows only while the boost is on, with a wider PMOS to
+  turn it on. The 5 mA hold then reads 0.74 mV.
+- **Rival shapes of the near-target drive.** Three shapes were run side by side at tt and
+  ff_cold (``steady`` and ``load_step``), all from the same revised stage 1:
+
+  - A plain 1 pF capacitor from VOUT to V1 raised the tt 20 mA cycle from 8.9 to 23.5 mV,
+    because the stage-1 current must charge it too, so V1 sees a lag from a gain of 9 down to
+    1, not a lead. A lead network at the stage-1 gate (375 kOhm with 0.4 to 1.07 pF across it,
+    125 kOhm to VREFS, a quarter of the error at DC) brought the tt 20 mA cycle to 0.79 mV
+    with stage 1 at L = 3 um, but the ff_cold 20 mA cycle stayed at 11.4 to 12.9 mV for zeros
+    from 0.4 to 1.6 us, the DC accuracy fell (0.871 and 0.873 V at 1 mA in two mismatch
+    samples of ``regulation``), and on the heavy-to-light return the rate term turned MN3 on
+    while VOUT came down, so ``settle_down_us`` grew to 4.2 us at ff_cold.
+  - Diodes that stop VGP and VGN a diode step from their rails shortened the turn-off of the
+    output stage (73 to 89 ns before, at tt and 20 mA) and took the 20 mA cycle from 8.9 to
+    2.3 mV at tt and from 16.7 to 10.6 mV at ff_cold, with the pull-up limit moved straight
+    onto PG. Caps cut to 12 nA left ff_cold at 10.5 mV.
+  - Moving MN3 next to PG with its limiters below it removed the cycle at every hold that was
+    run (0.0002 mV at tt and 20 mA, 0.0001 mV at ff_cold and 20 mA), as did the short limit
+    copies of the load-following bias. Both cure the same cause, charge held between the
+    switch and PG.
+
+  The load-following bias with short copies next to PG is kept, because it also takes the
+  light-load cycle after a heavy-to-light step from 10.7 to 0.5 mV at tt and fixes the pull-up
+  side as well.
+- **Undershoot and the boost relay pull against each other.** The faster release of the
+  pull-down boost (2 uA sink) slows its turn-on, and the ss_hot undershoot rose from 273 to
+  302 mV. Recorded attempts at ss_hot (``load_step``), each with the ff_cold 5 mA hold:
+
+  - turn-on PMOS 1.5 um, 1 uA pull-up comparator tail: 302 mV, but the 5 mA hold swung by
+    326 mV again;
+  - pull-down release sink at 1 uA with a 3 um turn-on PMOS: 282 to 288 mV, and the 5 mA
+    ``load_step`` hold swung by 433 mV;
+  - sink at 4 uA: 385 mV;
+  - turn-on PMOS 6 um: 327 mV (the wider device loads the comparator output);
+  - pull-down comparator tail at 3 uA: 288 mV, but the 5 mA hold swung by 373 mV.
+
+  The built circuit keeps the 2 uA sink, the 3 um turn-on PMOS and 2 uA tails, which holds the
+  5 mA hold at 0.77 mV and leaves the ss_hot undershoot at 306.5 mV, in signoff/pending.
+- **PG short of its light-load level at ss_hot.** After the heavy-to-light step at ss_hot PG
+  stopped at 0.73 V, where the clamp diode (4 um) lets no more current through, so the pass
+  device still carried more than the load and VOUT sat at 0.93 V for 3.7 us
+  (``settle_down_us``, with the 2 uA pull-up comparator tail). A clamp of 8 um gave 3.1 us,
+  16 um 2.3 us and 24 um 1.8 us. The 24 um clamp also took the tt overshoot from 279 to 182 mV
+  and the ff_cold one to 160 mV.
+
+Near-target window
+------------------
+
+The near-target current must stay under an upper bound, so that the PG step it makes in one
+loop delay, seen at VOUT through the pass device, stays inside the gap, and above a lower bound,
+so that PG follows the 24 mV/us supply ramp of ``line_ramp``. We take
+
+- upper bound: gap · C_PG / (t_loop · gm/gds), with C_PG the gate capacitance of MPASS plus its
+  gate-drain overlap times (1 + gm/gds) where the output pole is faster than t_loop (VOUT then
+  follows PG), and without that Miller part at 100 uA;
+- lower bound: (gate-drain overlap + intrinsic gate-drain + 0.1 pF of wiring) · 24 mV/us, the
+  charge that moves while VSG and VOUT stay put.
+
+``sizing/window.py`` takes gm, gds and the capacitances of MPASS from a .dc sweep of its gate at
+each corner with VOUT held at 0.9 V (kit models only), the gap as measured at tt scaled with
+absolute temperature, and the loop delay, and writes sizing/tables/window.txt. The table below
+is its output for a 5.2 mV gap (the DC sweep of the revised ring amplifier at tt) and a 120 ns
+loop delay (measured at tt and 20 mA on the first revision: about 38 ns from VGP leaving its rail to MP3 at half current, and 73 to 89 ns to turn it off again, about 120 ns in all, taken at every corner). Figures are nA, lower to upper bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 uA
+     - 1 mA
+     - 5 mA
+     - 20 mA
+   * - tt
+     - 14 to 2.2
+     - 15 to 24
+     - 17 to 26
+     - 19 to 30
+   * - ss_cold
+     - 14 to 1.8
+     - 16 to 19
+     - 18 to 22
+     - 20 to 36
+   * - ss_hot
+     - 14 to 3.1
+     - 15 to 29
+     - 17 to 35
+     - 20 to 64
+   * - ff_cold
+     - 14 to 1.7
+     - 16 to 19
+     - 18 to 20
+     - 19 to 21
+   * - ff_hot
+     - 13 to 2.5
+     - 15 to 27
+     - 17 to 29
+     - 18 to 32
+
+At 100 uA the window is empty, and at 1 to 20 mA it is narrow at ff_cold. The drive that was
+built sits above these upper bounds: its limits carry 8 to 17 nA at 100 uA and a cap of 55 to
+65 nA from about 1 mA up (tt and ff_cold), and yet ``steady`` holds without a cycle at 100 uA,
+5 mA and 20 mA there. The delay taken for the table is therefore too long for the built circuit.
+Most of the 120 ns came from charge held in the long limit devices of the first revision, which
+kept moving PG after the switch had opened, and the short limit copies next to PG remove it. We
+keep the table as the bound for that first revision, and the mid-load holds of ``ripple_mid``
+check the built drive at every corner. The lower bound only serves ``line_ramp``, an own row.

@@ -210,3 +210,66 @@ says what the design does about each.
      - minor
      - Each candidate is run at ss_cold as well, and ss_hot where the boost failed before.
      - ``steady`` at ss_cold and ss_hot.
+
+Review of the near-target drive and the boosts
+----------------------------------------------
+
+The chosen near-target drive, the boost changes and the calibration checks (sections
+"Near-target drive", "Boosts" and "Calibration checks" of ``doc/revision.rst``) were read before
+they were built by one reviewer who had only the specification and that text. The reviewer
+worked by hand and with decks of single kit devices, and ran none of the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR33
+     - After a 20 mA to 100 uA step only the 100 uA load drains VOUT, taken as 2 mV/us, so
+       from the pull-up boost's +45 mV release the 1 % band is 14 to 19 us away, and row 3's
+       settling can't be met by anything acting on PG. An output sink fired with the pull-up
+       decision is proposed.
+     - blocker (as raised)
+     - No sink. The case rests on a rate 1000 times too low: 100 uA on 50 pF is 2 mV/ns, as
+       DR1 found, so 45 mV drains in about 25 ns once the pass current is below the load. The
+       limited pull-up holds the pass current just under the load instead of cutting it off
+       (DR26). ``load_step`` reads ``settle_down_us`` = 0.60 us at tt.
+     - ``load_step`` (``settle_down_us``), every corner.
+   * - DR34
+     - The stage-2 inputs are in moderate inversion, so a ratio of 6 moves V1 by 104 to
+       118 mV, not n.Ut.ln 6, and at 1.08 V the stage-1 gain collapses near the N edge. A
+       model of stage 1 gives a gap of 10 mV at tt and 17 to 19 mV at 85 C and 1.08 V, so VOUT
+       can move by up to 19 mV over the supply range (row 6) or sit 16 mV above target (row 1).
+     - serious
+     - Not changed in this revision. The static ``line`` bench measures the settled change
+       at every corner and ``regulation`` the level at 1 mA. A smaller ratio (k = 4) with a
+       longer pair (2u/8u) is the proposed fix if ``line`` misses.
+     - ``line`` (``dvout_mv``), ``regulation`` (``vout_1ma_v``), every corner.
+   * - DR35
+     - The 2u/1u pair has about 3.9 mV of offset at one sigma (kit mismatch coefficient 3.9
+       mV·um), about 4 mV with the mirror, not 2 mV. With a gap of 16 mV at ss_hot a 1 sigma
+       sample puts VOUT at 1 mA above 0.918 V.
+     - serious
+     - Not changed in this revision. ``vout_1ma_mismatch`` runs 10 samples at tt. A 2u/8u
+       pair (1.4 mV) is the proposed fix if it misses.
+     - ``regulation``, 10 mismatch samples (``vout_1ma_mismatch``).
+   * - DR36
+     - With rhigh at its slow corner (+25 %), its temperature coefficient at -40 C and
+       cap_cmim +10 %, the soft-start time constant is 0.48 us, so the filtered reference is
+       11 mV low when the SAR starts at 2.1 us and reaches 1 mV only at 3.3 us.
+     - minor
+     - None taken. The replica and its comparator do not use the filtered reference, and the
+       calibrated code is printed at every corner.
+     - ``regulation`` (``code``), ``startup`` (``t_enable_us``), ss_cold.
+   * - DR37
+     - The sense copy is linear in the load, so the 55 to 60 nA caps are reached at 0.4 to
+       0.75 mA, not at a few mA. From 1 to 20 mA the limit is fixed and the ff_cold 20 mA
+       hold does not test the load following.
+     - minor
+     - The window table is checked at 1 and 5 mA, and the mid-load holds run at every
+       corner.
+     - ``steady`` at 1, 2 and 5 mA (``ripple_mid``), every corner.

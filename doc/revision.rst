@@ -54,20 +54,55 @@ reference is within 1 mV of VREF after 2.1 us, before the SAR starts.
 Near-target drive
 -----------------
 
-With the new stage 1 the loop limit-cycles at tt (18 mV at 100 uA and 20 mA, a period of about
-600 ns) because the gap at the calibrated code is about 3 mV of VOUT. Three shapes are tried
-side by side at tt and ff_cold on the steady and load_step benches, and the best one is taken:
+With the new stage 1 and fixed 20 nA caps made by long devices next to PG, the loop
+limit-cycled at 20 mA (8.9 mV at tt, 16.7 mV at ff_cold, ``steady``). Three shapes were tried
+side by side at tt and ff_cold on ``steady`` and ``load_step``: a limit that follows the load
+sense, a lead network on the stage-1 input, and a shorter loop delay (diodes on the inverter
+outputs). The load-following limit is taken, because it alone held the ff_cold 20 mA hold
+under 1 mV. The other two are kept in the design notes with their figures.
 
-- a near-target limit that follows the load sense (MDAMP and the pull-up limit driven from
-  VDAMP, with the fixed 150 nA caps removed);
-- a lead term on the error: a small capacitor from VOUT to the stage-2 input node, so that the
-  output stage acts on the error plus its rate;
-- a shorter loop delay: stage-2 and stage-3 nodes made smaller, and the MN3 stack shortened to
-  two devices so that it keeps its current down to PG = 0.4 V.
+- Each limit next to PG is a short device (0.3u/2u) that mirrors a bias diode, so no long
+  channel holds charge that keeps moving PG after its switch opens. The long devices sit in the
+  bias branch instead.
+- The bias current of each limit is the smaller of a copy of the load sense (1/100 of the sense
+  current by W/L, about 8 to 14 nA at 100 uA and tt) and a cap of about 55 to 60 nA from PB or
+  NB, which it reaches at a few mA of load.
+- The pull-down limit's bias follows VDAMPP and the pull-up limit's follows VDAMP, so both fall
+  with the load, and the pull-up, like MDAMP, is weak at light load.
+- MP3 and MN3 stay at the rails, and the pull-up still ends at the clamp diode.
+
+The window table in the design notes gives the bounds this bias must keep.
 
 Boosts
 ------
 
-The pull-up boost lets go once VOUT is back within 45 mV while the load is still falling. Its
-gate drive is held for about 100 ns after the comparator lets go by an RC on the comparator
-output (kit rhigh and cap_cmim), so PG keeps rising over the 100 ns ramp of the load.
+The pull-down boost fades at heavy load through VDAMPP, and during the 1 us load ramp of
+``steady`` it faded before PG had reached its 20 mA level, so the hold began 200 mV low and
+only the near-target limit brought it back. One bias unit (0.5 uA) in parallel with the fading
+device now keeps PG following a ramp.
+
+At ss the pull-down comparator decides too late for the undershoot row (350 mV at ss_hot and
+333 mV at ss_cold, ``load_step``). Its tail goes from 1 to 2 uA and the boost devices from 0.6
+to 1.2 um. At ff_cold and 5 mA the two boosts answer each other with a 43 ns period and
+VOUT swings from 0.81 to 1.18 V (``steady``), because each boost keeps driving PG for 6 to
+10 ns after VOUT is back across its threshold. The sink that turns the pull-down boost off
+goes from 0.5 to 2 uA, which flows only while the boost is on, its turn-on PMOS from 0.5 to
+3 um, and the pull-up comparator's tail from 1 to 2 uA. The two tails add 2 uA of ground
+current. The faster release costs undershoot at ss_hot (306 mV), which stays open.
+
+The pull-up boost itself is unchanged, but the clamp diode that it drives through goes from 4
+to 24 um. With 4 um PG stopped at 0.73 V after a heavy-to-light step at ss_hot, where the pass
+device still carried more than the load, and the wider clamp lets PG reach its light-load level
+within the ramp. An RC hold on the boost's gate was rejected because it delays the turn-on as
+well.
+
+Calibration checks
+------------------
+
+- The regulation bench prints the calibrated code, and two own rows hold it between 1 and 62 at
+  every corner and over the 10 mismatch samples.
+- A replica bench (``replica_settle``) finds, by bisection on the settled side of Y one
+  microsecond after the trial reset is released, the two codes between which the decision
+  turns, and then checks the codes one and two LSB outside that pair at 62.5 ns after release,
+  when the strobe comes. Its figure is the largest distance from the pair of a code decided
+  wrong there, and its own row allows 1 LSB at every corner.
