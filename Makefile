@@ -1,7 +1,7 @@
 PYTHON ?= python3
 COSIM_DIR := build/dzcal
 
-all: cosim layout
+all: cosim layout wired
 	signoff sim signoff/ldo.toml regulation --corner tt
 
 # LOGIC CO-SIMULATION
@@ -23,6 +23,15 @@ layout: build/layout/ringamp.gds
 
 build/layout/ringamp.gds: layout/ringamp.py cells/ringamp.sp
 	$(PYTHON) layout/ringamp.py --out $@
+
+# The LDO's rows simulate the ring amplifier's schematic with its estimated wire loads until its
+# extraction holds them. The drawn cell's schematic carries none, because LVS takes them for
+# ideal capacitors, so the build adds them to a copy.
+wired: build/cells/ringamp.sp
+
+build/cells/ringamp.sp: cells/ringamp.sp cells/ringamp.wires
+	mkdir -p $(dir $@)
+	sed '/^\.ends ringamp/e cat cells/ringamp.wires' cells/ringamp.sp > $@
 
 # Rewrites doc/ringamp_layout.png from the GDS.
 layout-png: build/layout/ringamp.gds
@@ -55,7 +64,7 @@ crossings: cosim
 	done; done
 
 # TESTS
-test: cosim layout
+test: cosim layout wired
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ringamp.toml
 	signoff run signoff/ldo.toml
@@ -63,4 +72,4 @@ test: cosim layout
 clean:
 	rm -rf build
 
-.PHONY: all cosim layout layout-png tables calsweep crossings test clean
+.PHONY: all cosim layout wired layout-png tables calsweep crossings test clean

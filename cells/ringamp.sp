@@ -51,8 +51,8 @@ xmlt lt NB VSS VSS sg13_lv_nmos w=4u l=4u ng=4         ; four bias units, 2 uA, 
 xmlen lsup PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1    ; open until the bias runs, so no boost at start-up
 xmlip lon lo lsup VDD sg13_lv_pmos w=3u l=0.13u ng=1    ; lo falls only to the tail node, so a PMOS stage follows
 xmlin lon NB VSS VSS sg13_lv_nmos w=4u l=4u ng=4       ; 2 uA, so the boost lets go within a few ns; flows only while it is on
-xmldown PG lon ldn VSS sg13_lv_nmos w=1.2u l=0.26u ng=1 ; L-H boost
-xmlsc ldn fade VSS VSS sg13_lv_nmos w=1.2u l=0.26u ng=1 ; fades at heavy load, as VDAMPP falls with the load
+xmldown PG lon ldn VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; L-H boost
+xmlsc ldn fade VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; fades at heavy load, as VDAMPP falls with the load
 xmlrest ldn NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1     ; one bias unit, 0.5 uA, so a slow heavy ramp still recovers
 xrfade VDAMPP fade VSS rhigh w=0.5u l=18.5u b=0        ; 50 kOhm and 1 pF, 50 ns, so the boost keeps its strength into a step
 xcfade fade VSS cap_cmim w=25.8u l=25.8u
@@ -64,7 +64,7 @@ xmhd hi had VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 xmht ht NB VSS VSS sg13_lv_nmos w=4u l=4u ng=4         ; four bias units, 2 uA, so the boost lets go in time
 xmhip hin hi VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmhin hin NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; 0.5 uA at rest, so the boost turns on within a few ns
-xmhup pc hin VDD VDD sg13_lv_pmos w=0.6u l=0.26u ng=1  ; H-L boost, stops at the clamp
+xmhup pc hin VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1  ; H-L boost, half width against the wide clamp, stops at the clamp
 
 * LOAD SENSE
 xmsense VDAMP PG VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; 1:300 of MPASS

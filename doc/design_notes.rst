@@ -216,8 +216,16 @@ is doc/revision.rst.
   - turn-on PMOS 6 um: 327 mV (the wider device loads the comparator output);
   - pull-down comparator tail at 3 uA: 288 mV, but the 5 mA hold swung by 373 mV.
 
-  The built circuit keeps the 2 uA sink, the 3 um turn-on PMOS and 2 uA tails, which holds the
-  5 mA hold at 0.77 mV and leaves the ss_hot undershoot at 306.5 mV, in signoff/pending.
+  The 2 uA sink, the 3 um turn-on PMOS and 2 uA tails hold the 5 mA hold at 0.77 mV and
+  leave the ss_hot undershoot at 306.5 mV.
+- **Boosts answering each other at 1 mA with estimated wire loads.** With the 24 um clamp and
+  the 1.2 um pull-down boost, the schematic with its estimated wire loads read 0.8965 V at
+  1 mA at tt in ``regulation``, but ``startup`` at 1 mA ended at 0.850 V at tt and 1.117 V at
+  ff_cold, and ``regulation`` read 1.072 V at 1 mA at ff_cold. Either a pull-down boost of 0.6 um or a
+  clamp of 8 um cured tt, and with the 0.6 um boost a clamp of 12 um or a pull-up boost of
+  0.3 um cured ff_cold (``startup``: 1.88 us at tt, 1.41 us at ff_cold). The built circuit
+  has the 0.6 um pull-down boost, the 24 um clamp and the 0.3 um pull-up boost. Its ss_hot
+  undershoot is 335 mV, in signoff/pending.
 - **PG short of its light-load level at ss_hot.** After the heavy-to-light step at ss_hot PG
   stopped at 0.73 V, where the clamp diode (4 um) lets no more current through, so the pass
   device still carried more than the load and VOUT sat at 0.93 V for 3.7 us
@@ -286,3 +294,26 @@ Most of the 120 ns came from charge held in the long limit devices of the first 
 kept moving PG after the switch had opened, and the short limit copies next to PG remove it. We
 keep the table as the bound for that first revision, and the mid-load holds of ``ripple_mid``
 check the built drive at every corner. The lower bound only serves ``line_ramp``, an own row.
+
+Extracted core
+--------------
+
+The ring amplifier is drawn by ``layout/ringamp.py`` and passes DRC, LVS and extraction
+(``signoff run signoff/ringamp.toml``). On its extraction the LDO misses rows that its schematic
+meets. From a ``signoff run signoff/ldo.toml`` with the layout key set, stopped after the
+regulation, start-up and load-step benches had run:
+
+- ``regulation`` at tt reads 1.0017 V at 1 mA (0.8972 V on the schematic with estimated wire
+  loads), and all 10 mismatch samples read 0.993 to 1.008 V there. The boosts answer each other
+  at 1 mA.
+- ``startup`` at tt ends at 1.142 V, so VOUT never enters the 2 % band, and the bias current
+  does not settle before the SAR starts (1.94 us and 1.11 us on the schematic).
+- ``load_step`` undershoots by 337 to 416 mV over the five corners, against 219 to 306 mV on
+  the schematic, and overshoots by 327 mV at ff_cold and 377 mV at ff_hot.
+
+Cause: the extraction gives the boost comparators' nodes 3 to 8 fF of wiring, against the
+2 fF of the estimate, and the pull-down boost's drive node more again. Placement alone brought
+a first floorplan's 17 to 20 fF down to that, but the boosts have no margin for it. No fix was
+found. The LDO's rows therefore simulate the schematic with its estimated wire loads
+(``build/cells/ringamp.sp``, made by ``make wired`` from ``cells/ringamp.sp`` and
+``cells/ringamp.wires``), and the extracted core stands in signoff/pending.

@@ -174,8 +174,9 @@ says what the design does about each.
        at the replica's answer is about 3 mV of VOUT at tt and 2.6 mV at -40 C, and the top
        code gives only 4.8 mV. The loop then limit-cycles.
      - blocker
-     - Open. The revision is not built. Trial runs of it (not committed) limit-cycled at
-       20 mA at tt and ff_cold.
+     - Built with k = 6. The cycle at 20 mA came from charge held in long limit devices
+       next to PG, not from the gap, and short limit copies removed it (doc/design_notes.rst,
+       Corner revision).
      - ``steady`` (``cycle_mv``) at 100 uA and 20 mA, every corner.
    * - DR28
      - With the reference filtered from 0 V at EN, every NMOS input pair is blind until the
@@ -183,7 +184,8 @@ says what the design does about each.
        wake up VOUT is still near 0 V under 1 mA, so the pull-down boost trips with a 0.5 V
        error and VOUT overshoots.
      - serious
-     - Open. The start-up row ``startup_peak`` (at most 0.95 V, every corner) shows it.
+     - Open. The soft start is built, and VOUT still peaks near 1.2 V after EN at tt
+       (``startup_peak`` in signoff/pending).
      - ``startup`` (``vout_peak_v``), every corner.
    * - DR29
      - A plain RC on the pull-up boost's gate drive delays its turn-on by 25 ns at tt and
@@ -202,13 +204,15 @@ says what the design does about each.
      - The filtered reference reaches 1 mV of VREF after 6.8 tau: 2.04 us at typical but
        3.26 us at the slow resistor and capacitor corners, after the SAR has started.
      - minor
-     - The soft start is not built (DR28), so the SAR timing is unchanged.
+     - None taken. The soft start is built and the SAR timing is unchanged, because the
+       replica and its comparator do not use the filtered reference (see also DR36).
      - ``startup``, ``regulation`` (calibrated code).
    * - DR32
      - The near-target shapes are compared only at tt and ff_cold, while the gap is smallest
        when cold and the loop delay longest at ss.
      - minor
-     - Each candidate is run at ss_cold as well, and ss_hot where the boost failed before.
+     - The lead network ran at tt and ff_cold only. The chosen drive and the boost variants
+       ran at ss_hot and ss_cold as well, and CI runs every corner.
      - ``steady`` at ss_cold and ss_hot.
 
 Review of the near-target drive and the boosts

@@ -82,16 +82,17 @@ only the near-target limit brought it back. One bias unit (0.5 uA) in parallel w
 device now keeps PG following a ramp.
 
 At ss the pull-down comparator decides too late for the undershoot row (350 mV at ss_hot and
-333 mV at ss_cold, ``load_step``). Its tail goes from 1 to 2 uA and the boost devices from 0.6
-to 1.2 um. At ff_cold and 5 mA the two boosts answer each other with a 43 ns period and
+333 mV at ss_cold, ``load_step``). Its tail goes from 1 to 2 uA. Boost devices of twice the
+width helped the undershoot but made the two boosts answer each other at 1 mA with the wide
+clamp below, so they stay at 0.6 um. At ff_cold and 5 mA the two boosts answer each other with a 43 ns period and
 VOUT swings from 0.81 to 1.18 V (``steady``), because each boost keeps driving PG for 6 to
 10 ns after VOUT is back across its threshold. The sink that turns the pull-down boost off
 goes from 0.5 to 2 uA, which flows only while the boost is on, its turn-on PMOS from 0.5 to
 3 um, and the pull-up comparator's tail from 1 to 2 uA. The two tails add 2 uA of ground
-current. The faster release costs undershoot at ss_hot (306 mV), which stays open.
+current. The faster release costs undershoot at ss_hot (335 mV), which stays open.
 
-The pull-up boost itself is unchanged, but the clamp diode that it drives through goes from 4
-to 24 um. With 4 um PG stopped at 0.73 V after a heavy-to-light step at ss_hot, where the pass
+The clamp diode that the pull-up boost drives through goes from 4 to 24 um, and the boost
+device from 0.6 to 0.3 um, so that the wider clamp does not make it stronger at 1 mA. With 4 um PG stopped at 0.73 V after a heavy-to-light step at ss_hot, where the pass
 device still carried more than the load, and the wider clamp lets PG reach its light-load level
 within the ramp. An RC hold on the boost's gate was rejected because it delays the turn-on as
 well.
