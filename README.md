@@ -29,7 +29,7 @@ whose output stage rests in its dead zone, and a start-up calibration sets that 
 | bias | cells/bias.sp | self-biased reference on rppd with start-up and EN power-down, NB and PB |
 | ringamp | cells/ringamp.sp | stage 1, CSI_P and CSI_N, MP3 with the PG clamp, MN3 with MDAMP, the load sense, the two boost comparators and the EN pull-up on PG |
 | dzdac | cells/dzdac.sp | dead-zone current, a floor unit of 100 nA and 6 binary bits of 10 nA |
-| replica | cells/replica.sp | copy of CSI_N and MN3 against the 0.5 uA target, reset at each trial |
+| replica | cells/replica.sp | diode copy of the CSI_P input, a six-times copy of CSI_N and a copy of MN3 against the 0.5 uA target, reset at each trial |
 | strongarm | cells/strongarm.sp | StrongARM comparator of Y against VREF |
 | powerstage | cells/powerstage.sp | MPASS, 1.2 mm of sg13_lv PMOS |
 | calctl | cells/calctl.sp | kit standard cells and the d_cosim bridges around the SAR logic |
@@ -38,8 +38,9 @@ whose output stage rests in its dead zone, and a start-up calibration sets that 
 
 Every block is sized from the gm/ID and delay tables in sizing/tables, which `make tables` makes
 from ngspice sweeps at tt, ss_cold and ff_hot (sizing/gmid.py). The reason for each size sits
-beside the device. Until the core is drawn, every block carries junction areas and estimated
-wire loads from the kit's cparasitic and Rparasitic.
+beside the device. Every block carries junction areas and estimated wire loads from the kit's
+cparasitic and Rparasitic. The drawn ring amplifier keeps its estimate apart, in cells/ringamp.wires,
+because LVS would take those capacitors for ideal elements.
 
 The design notes (doc/design_notes.rst) keep the operating point at tt and every design failure
 met so far with its cause and fix. The design review (doc/design_review.rst) lists each failing
@@ -48,44 +49,53 @@ case found in the plan, its fix and the run that covers it.
 ## Results
 
 Every row of signoff/ldo.limits.toml and of the project's own rows in signoff/ldo.toml, with the
-worst figure of `signoff run signoff/ldo.toml` over the row's corners. Every analog figure comes
-from the schematic with estimated wire loads, as nothing is drawn yet. No figure comes from an
-extracted layout or from the model. A missed row stands in signoff/pending with its reason.
+worst figure over the row's corners from the CI run of commit 83a15fb (`.ci/run` on a clean clone
+with an empty HOME). Every analog figure comes from the schematic: the ring amplifier is drawn
+and passes DRC, LVS and extraction, but the LDO's rows simulate its schematic with estimated wire
+loads (build/cells/ringamp.sp, made by `make wired`), because on the extraction the boosts answer
+each other at 1 mA (doc/design_notes.rst, Extracted core). No figure comes from the model. A missed
+row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | 0.882 to 0.918 V | 0.8944 V | tt, 20 mA | schematic | met |
-| function | 0.882 to 0.918 V | 1.038 V | ff_cold, 1 mA | schematic | missed |
-| vout_1ma | 0.882 to 0.918 V | 1.038 V | ff_cold | schematic | missed |
-| vout_1ma_mismatch | 0.882 to 0.918 V | 0.971 V | tt, sample 7 of 10 | schematic | missed |
-| undershoot | at most 300 mV | 360 mV | ss_cold | schematic | missed |
-| settle_rise | at most 2 us | not settled | ff_cold (2.59 us at ss_cold) | schematic | missed |
-| overshoot | at most 200 mV | 375 mV | ff_hot | schematic | missed |
-| settle_fall | at most 2 us | not settled | ff_cold (4.54 us at ff_hot) | schematic | missed |
-| ground_current | at most 25 uA | 11.8 uA | tt, 100 uA | schematic | met |
-| enable_time | at most 10 us | not settled | ff_cold (3.63 us at ss_hot) | schematic | missed |
-| line | at most 10 mV | 77.9 mV | ss_hot | schematic | missed |
-| ripple | at most 10 mV | 115 mV | ss_hot, 100 uA | schematic | missed |
-| limit_cycle | at most 1 mV | 25.0 mV | ff_cold, 20 mA | schematic | missed |
-| phase_margin | at least 45 deg | 5.8 deg | ff_cold, 20 mA | schematic | missed |
-| bias_startup | at most 2 us | 0.91 us | ff_cold | schematic | met |
+| function_tt | 0.882 to 0.918 V | 0.8955 V | tt, 20 mA | schematic | met |
+| function | 0.882 to 0.918 V | 0.8861 V | ss_hot | schematic | met |
+| vout_1ma | 0.882 to 0.918 V | 0.8871 V | ss_hot | schematic | met |
+| vout_1ma_mismatch | 0.882 to 0.918 V | 0.9078 V | tt, sample 8 of 10 | schematic | met |
+| undershoot | at most 300 mV | 334 mV | ss_hot | schematic | missed |
+| settle_rise | at most 2 us | 1.14 us | ss_cold | schematic | met |
+| overshoot | at most 200 mV | 259 mV | ff_hot | schematic | missed |
+| settle_fall | at most 2 us | 2.46 us | ss_hot | schematic | missed |
+| ground_current | at most 25 uA | 14.6 uA | tt, 100 uA | schematic | met |
+| enable_time | at most 10 us | 2.81 us | ss_cold | schematic | met |
+| line | at most 10 mV | 8.75 mV | ss_hot | schematic | met |
+| ripple | at most 10 mV | 2.14 mV | tt, 20 mA | schematic | met |
+| limit_cycle | at most 1 mV | 0.87 mV | ff_cold, 20 mA | schematic | met |
+| phase_margin | at least 45 deg | no operating point | ss_cold, ff_cold 20 mA (4.8 deg at ff_cold 100 uA) | schematic | missed |
+| bias_startup | at most 2 us | 1.40 us | ss_cold | schematic | met |
 | model_undershoot | at most 15 % | no model yet | | model | missed |
 | logic_bench | 0 failures | 0 | RTL in Icarus | RTL | met |
 | logic_reset | 0 unknowns | 0 | RTL in Icarus | RTL | met |
 | flow_slack_slow | at least 0 ns | 0.38 ns | slow Liberty corner | routed logic | met |
 | flow_slack_fast | at least 0 ns | 0.15 ns | fast Liberty corner | routed logic | met |
 | flow_violations | 0 | 0 | detailed route | routed logic | met |
-| ground_current_stretch (stretch) | at most 12 uA | 11.8 uA | tt, 100 uA | schematic | met |
+| ground_current_stretch (stretch) | at most 12 uA | 14.6 uA | tt, 100 uA | schematic | missed |
 | deadzone_mismatch (stretch) | at most 15 % | not printed yet | | schematic | not measured |
-| overshoot_mid (own) | at most 200 mV | 144 mV | tt, 20 to 1 mA | schematic | met |
-| settle_fall_mid (own) | at most 2 us | 0.73 us | tt, 20 to 1 mA | schematic | met |
-| ripple_mid (own) | at most 10 mV | 0.98 mV | tt, 2 mA | schematic | met |
+| overshoot_mid (own) | at most 200 mV | 134 mV | tt, 20 to 1 mA | schematic | met |
+| settle_fall_mid (own) | at most 2 us | 0.46 us | tt, 20 to 5 mA | schematic | met |
+| ripple_mid (own) | at most 10 mV | 5.16 mV | tt, 2 mA | schematic | met |
+| line_ramp (own) | at most 10 mV | 50.9 mV | ff_hot | schematic | missed |
+| startup_peak (own) | at most 0.95 V | 1.317 V | ff_cold | schematic | missed |
+| calibrated_code (own) | 1 to 62 | 63 | ss_cold | schematic | missed |
+| calibrated_code_mismatch (own) | 1 to 62 | 36 to 48 | tt, 10 samples | schematic | met |
+| replica_settle (own) | at most 1 LSB | no value | ss_cold (0 LSB elsewhere) | schematic | missed |
 
-At tt alone three rows are missed: overshoot (277 mV), line (57 mV) and vout_1ma_mismatch. The
-others hold there, with an undershoot of 235 mV, settling in 0.15 and 1.13 us, enable in
-0.28 us, 1.3 mV of ripple at 100 uA and 71 deg of phase margin at 20 mA. The corners that
-limit-cycle (ff_cold, and ss_hot at 100 uA) are the next work, with the overshoot and the
-stage-1 gain.
+Locked rows met: 15 of 21. The drawn ring amplifier (`signoff run signoff/ringamp.toml`) ends in
+SIGNOFF PASS: zero DRC errors, an LVS match of 56 devices, 11,208 um2, 414 fF of extracted wiring,
+its rest-current row (8.4 to 11.7 uA) and its planted layout fault caught by LVS. scripts/kitrules.py
+finds no LU.b or wide-line spacing violation on it (worst LU.b distance 4.9 um). Planted faults in
+place: the SAR strobe edge (logic), the bias power-down polarity (circuit) and a skipped drain via
+(layout).
 
 ## Set-up
 
@@ -99,29 +109,30 @@ and Python 3.11 with NumPy and pytest, which .ci/run installs from PyPI.
 
 ```
 make          # builds the SAR co-simulation library and runs the regulation bench at tt
-make test     # the project's own tests, then signoff run signoff/ldo.toml
+make layout   # draws the ring amplifier into build/layout/ringamp.gds
+make test     # the project's own tests, then signoff run on signoff/ringamp.toml and signoff/ldo.toml
 ```
 
-`make calsweep` compares the SAR's code with a static sweep of all 64 codes on the replica and
-runs the regulator with the code tied to 000000. It takes about 13 minutes at tt, so CI does
-not run it. Its last results, failures too, are in doc/calsweep.rst.
+`make calsweep` compares the SAR's code with a static sweep of all 64 codes on the replica at tt,
+ss_cold and ff_hot, and runs the regulator with the code tied to 000000. It takes about 13 minutes
+a corner, so CI does not run it. doc/calsweep.rst still holds the tt run of the first circuit; the
+three-corner run of the revised circuit has not been recorded. `make crossings` runs the shortest
+benches at the crossing corners of crossings/ldo_crossings.toml; it has not been run yet.
 
 ## Run times
 
-Each bench's wall time at tt, from `signoff sim signoff/ldo.toml BENCH --corner tt` on 8 cores,
-with the bench's own runs side by side (regulation has 10 mismatch samples, load_step and steady
-their middle loads):
+The CI run of commit 83a15fb on 8 cores took 21 min 40 s in all (`.ci/run`, clean clone, empty
+HOME), of which the LDO's spec check took 1064 s, its faults 154 s and the ring amplifier's
+configuration about 20 s. The tests took 57 s. Per-bench times were not measured again in this
+revision.
 
-| Bench | Runs at tt | Wall time |
-|---|---|---|
-| regulation | 11 | 202 s |
-| load_step | 3 | 76 s |
-| startup | 1 | 45 s |
-| line | 1 | 91 s |
-| steady | 5 | 88 s |
-| stability | 2 | 6 s |
-| logic | 1 | under 1 s |
-| flow | 1 | 39 s |
+## Layout
 
-The whole `signoff run signoff/ldo.toml` took 11 min 46 s with `-j 6`. The whole CI, `.ci/run` on a
-clean clone with an empty HOME on 8 cores, took 10 min 7 s, of which the spec check took 580 s.
+The ring amplifier is drawn by layout/ringamp.py with gdstk around the kit's own PCells. The
+script reads the devices, sizes and nets from the subcircuit in cells/ringamp.sp, so the layout
+follows the schematic, and places the stage-1 pair and mirror in common centroid with dummies.
+Every terminal drops to its net's track in the channel under its row. `make layout` writes
+build/layout/ringamp.gds and `make layout-png` redraws doc/ringamp_layout.png. The replica's
+devices are a separate, undrawn block, so they are not beside the ones they copy.
+
+![ring amplifier layout](doc/ringamp_layout.png)
