@@ -31,7 +31,7 @@ wired: build/cells/ringamp.sp
 
 build/cells/ringamp.sp: cells/ringamp.sp cells/ringamp.wires
 	mkdir -p $(dir $@)
-	sed '/^\.ends ringamp/e cat cells/ringamp.wires' cells/ringamp.sp > $@
+	sed '/^\.ends ringamp/e cat $(word 2,$^)' $< > $@
 
 # Rewrites doc/ringamp_layout.png from the GDS.
 layout-png: build/layout/ringamp.gds
