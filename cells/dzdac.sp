@@ -12,7 +12,7 @@ xmref_nmt gate nref nmx VSS sg13_lv_nmos w=8u l=1u ng=4
 xmdiode gate gate VDD VDD sg13_lv_pmos w=15u l=4u ng=30       ; 30 units take the 0.3 uA, so one unit carries 10 nA
 
 * FLOOR
-xmfloor IDZ gate VDD VDD sg13_lv_pmos w=5u l=4u ng=10        ; 10 units, 100 nA
+xmfloor IDZ gate VDD VDD sg13_lv_pmos w=17u l=4u ng=34       ; 34 units, 340 nA, so ss_cold lands near code 44 and the rest near 20
 
 * BITS
 * Every source repeats the unit finger w=0.5u l=4u. The 2 um2 unit trades matching against the

@@ -277,3 +277,77 @@ worked by hand and with decks of single kit devices, and ran none of the project
      - The window table is checked at 1 and 5 mA, and the mid-load holds run at every
        corner.
      - ``steady`` at 1, 2 and 5 mA (``ripple_mid``), every corner.
+
+Review of the calibration range, the placement and the middle-load rows
+-----------------------------------------------------------------------
+
+The sections "Calibration range", "Placement of the drawn core" and "Middle loads at every
+corner" of ``doc/revision.rst`` were read before they were built by one reviewer who had only
+the specification and that text. The reviewer worked by hand and ran nothing. Where the
+reviewer's figure is an estimate, the fix column says what the project's runs show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR38
+     - The LDO's rows are judged on the schematic with 2 fF on the boost comparator nodes,
+       while the extraction gives lad, lo and lon 6 to 8 fF. About 5.6 fF more slows the
+       pull-down decision by 2 to 3 ns and adds tens of mV of undershoot.
+     - blocker
+     - Open. The extraction's figures stand beside the schematic's in the design notes
+       (undershoot 329 mV at tt against 270 mV), and the extracted core is listed in
+       ``signoff/pending`` (``ringamp_extracted``). The estimate is kept as it is, because
+       the rows are to move to the extraction itself.
+     - ``load_step``, ``startup`` and ``regulation`` at tt on the extraction (design notes,
+       Extracted core).
+   * - DR39
+     - The ss_cold code of 44 taken from 780 nA less the floor holds only for a 10 nA unit;
+       with mismatch at ss_cold (an estimated 6 codes at one sigma) 44 plus 3 sigma reaches
+       the top of the DAC. The stage-2 headroom sweep at 1.08 V was run with the old DAC
+       current.
+     - serious
+     - No change. The code 44 at ss_cold is simulated (``regulation``), not derived, and four
+       mismatch samples at ss_cold read 36 to 45 (3.9 codes at one sigma from four samples
+       only), so 3.5 sigma reaches 58. The calibrated current itself does not move with the
+       floor, so the headroom seen in ``line`` at 1.08 V is unchanged.
+     - ``regulation`` (``calibrated_code`` at every corner, ``calibrated_code_mismatch`` over
+       10 samples at tt), ``line`` at ss_cold and ss_hot.
+   * - DR40
+     - Each paragraph is placed in its own row with its own well order, so the replica's
+       copies lie away from the devices they copy and the short limit copies sit a row away
+       from their bias diodes. A gradient of 10 mV is 35 % of the dead-zone current.
+     - serious
+     - Open. The replica is not drawn yet and stands in ``signoff/pending`` with the
+       extracted core. The limit copies (row 1) and their diodes (row 2) are in
+       neighbouring rows.
+     - Not covered yet.
+   * - DR41
+     - With NB and PB out of the net length, the bias lines can run beside lad and lo, which
+       swing rail to rail; 2 fF into 100 fF kicks the tails by 24 mV for about 7 ns.
+     - serious
+     - No change. The extraction gives NB 1.2 fF to lon, 1.2 fF to lt and 1.2 fF to ht, as
+       the first placement did, against 56 fF of NB to VSS and more than 200 fF of tail gates,
+       so a rail-to-rail swing of lon moves NB by about 3 mV. Not simulated on its own.
+     - ``signoff extract`` of the ring amplifier (couplings read from the netlist).
+   * - DR42
+     - Holds at only 1, 2 and 5 mA can miss a limit cycle at 3 or 10 mA, and there are no
+       light-to-middle steps or slow ramps.
+     - serious
+     - Partly taken. The own rows have limits (200 mV, 2 us, 10 mV). Holds at 3 and 10 mA,
+       light-to-middle steps and a slow ramp are not added, because the 5 mA hold at ff_cold
+       alone takes about 10 minutes of CI. The 5 mA hold at ff_cold misses (196 mV) and is
+       listed.
+     - ``steady`` at 1, 2 and 5 mA and ``load_step`` with ilow = 1 and 5 mA, every corner.
+   * - DR43
+     - The DAC testbench takes any floor from 200 to 540 nA, so a floor of 24 or 44 units
+       passes.
+     - minor
+     - The testbench also checks the floor against 33 to 35 LSB (``floor_units``), and its
+       tests show a floor of 24 and of 44 units failing.
+     - ``tests/cases/dzdac_tb.sp``, ``tests/test_block_decks.py``.

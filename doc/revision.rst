@@ -107,3 +107,34 @@ Calibration checks
   turns, and then checks the codes one and two LSB outside that pair at 62.5 ns after release,
   when the strobe comes. Its figure is the largest distance from the pair of a code decided
   wrong there, and its own row allows 1 LSB at every corner.
+
+Calibration range
+-----------------
+
+The DAC has a floor and 6 binary bits of 10 nA each, and the replica aims CSI_N's starving
+current at 4·I_DZ. With a floor of 100 nA the answer lay at code 40 to 48 at four corners and
+above the top of the DAC at ss_cold (code 63), where a probe run put it near 780 nA. The floor
+goes from 10 to 34 units (340 nA at tt), so the answer moves 24 codes down at every corner and
+lands near code 44 at ss_cold and 16 to 24 elsewhere, with 14 to 24 over the 10 mismatch
+samples at tt. The unit, the bits, the replica and the ring amplifier are unchanged, so the
+gap that calibration finds does not move.
+
+- The tied code 000000 now gives 340 nA instead of 100 nA, so the check that ldo_core
+  regulates with the code tied is rerun by ``make calsweep``.
+- The DAC's own testbench checks the floor against 200 to 540 nA.
+
+Placement of the drawn core
+---------------------------
+
+The extracted boost comparators carried 3 to 8 times the 2 fF of the wire estimate, because
+the first placement split the pull-down comparator over two rows. The layout script keeps each
+paragraph of the schematic in one row, gives the pull-down drive a paragraph of its own, tries
+both well orders for each paragraph and leaves the bias lines NB and PB out of the length it
+shortens. This halves the wiring on lad, lo and lon (7.5, 6.1 and 7.6 fF). The LDO's rows
+still simulate the schematic with estimated wire loads, since on the extraction the load
+steps and the start-up peak at tt miss.
+
+Middle loads at every corner
+----------------------------
+
+The own rows for returns to 1 and 5 mA and for holds at 1, 2 and 5 mA run at every corner.

@@ -91,13 +91,13 @@ class BiasMeasurement(unittest.TestCase):
 
 # DAC MEASUREMENT
 def dac_deck(extra="0", slope="0", enabled=True, held=True):
-    """The DAC testbench around a behavioural DAC: 100 nA + 10 nA per code + extra."""
+    """The DAC testbench around a behavioural DAC: 340 nA + 10 nA per code + extra."""
     text = (CASES / "dzdac_tb.sp").read_text()
     code = " + ".join(f"{2 ** bit}*u(0.6 - v(B{bit}N))" for bit in range(6))
     on = "u(1.1 - v(PB))" if enabled else "0"
     model = "\n".join([
         ".subckt dzdac VDD VSS PB B0N B1N B2N B3N B4N B5N IDZ",
-        f"bdac VDD IDZ i = {on} * (100n + 10n*({code}) + {extra}) * (1 + {slope}*(v(IDZ) - 0.3))",
+        f"bdac VDD IDZ i = {on} * (340n + 10n*({code}) + {extra}) * (1 + {slope}*(v(IDZ) - 0.3))",
         f"bload VDD VSS i = {on} * 0.5u",
         ".ends dzdac",
     ])
@@ -116,11 +116,20 @@ class DacMeasurement(unittest.TestCase):
     def test_ideal_dac(self):
         code, figures = run_deck(dac_deck())
         self.assertEqual(code, 0)
-        self.assertAlmostEqual(figures["floor_na"], 100, delta=0.05)
+        self.assertAlmostEqual(figures["floor_na"], 340, delta=0.05)
         self.assertAlmostEqual(figures["lsb_na"], 10, delta=0.005)
-        self.assertAlmostEqual(figures["code32_na"], 420, delta=0.1)
+        self.assertAlmostEqual(figures["floor_units"], 34, delta=0.01)
+        self.assertAlmostEqual(figures["code32_na"], 660, delta=0.1)
         self.assertAlmostEqual(figures["overhead_ua"], 0.5, delta=0.001)
         self.assertLess(figures["dnl_worst_lsb"], 0.001)
+
+    def test_floor_of_ten_units_either_way_fails(self):
+        code, figures = run_deck(dac_deck(extra="100n"))
+        self.assertNotEqual(code, 0)
+        self.assertAlmostEqual(figures["floor_units"], 44, delta=0.01)
+        code, figures = run_deck(dac_deck(extra="-100n"))
+        self.assertNotEqual(code, 0)
+        self.assertAlmostEqual(figures["floor_units"], 24, delta=0.01)
 
     def test_worst_dnl_both_orders(self):
         code, figures = run_deck(dac_deck(extra=f"{step(32, '3n')} - {step(48, '1n')}"))

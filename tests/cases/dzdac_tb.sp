@@ -110,6 +110,7 @@ let i_mid = i_low[32]
 let floor_na = floor_low * 1e9
 let floor_high_na = floor_high * 1e9
 let lsb_na = lsb_low * 1e9
+let floor_units = floor_low / lsb_low
 let lsb_high_na = lsb_high * 1e9
 let i_mid_na = i_mid * 1e9
 let dnl_lsb = max(dnl_low_max, dnl_high_max)
@@ -121,6 +122,7 @@ let iq_off_na = iq_off * 1e9
 echo "RESULT floor_na $&floor_na"
 echo "RESULT floor_06_na $&floor_high_na"
 echo "RESULT lsb_na $&lsb_na"
+echo "RESULT floor_units $&floor_units"
 echo "RESULT lsb_06_na $&lsb_high_na"
 echo "RESULT code32_na $&i_mid_na"
 echo "RESULT dnl_worst_lsb $&dnl_lsb"
@@ -147,10 +149,16 @@ else
   echo "FAIL a code has no operating point"
 end
 let checks = checks + 1
-if floor_low ge 60e-9 and floor_low le 160e-9
+if floor_low ge 200e-9 and floor_low le 540e-9
   let passed = passed + 1
 else
-  echo "FAIL floor outside 60 to 160 nA"
+  echo "FAIL floor outside 200 to 540 nA"
+end
+let checks = checks + 1
+if floor_units ge 33 and floor_units le 35
+  let passed = passed + 1
+else
+  echo "FAIL floor outside 33 to 35 units"
 end
 let checks = checks + 1
 if lsb_low ge 6e-9 and lsb_low le 16e-9

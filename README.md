@@ -28,7 +28,7 @@ whose output stage rests in its dead zone, and a start-up calibration sets that 
 |---|---|---|
 | bias | cells/bias.sp | self-biased reference on rppd with start-up and EN power-down, NB and PB |
 | ringamp | cells/ringamp.sp | stage 1, CSI_P and CSI_N, MP3 with the PG clamp, MN3 with MDAMP, the load sense, the two boost comparators and the EN pull-up on PG |
-| dzdac | cells/dzdac.sp | dead-zone current, a floor unit of 100 nA and 6 binary bits of 10 nA |
+| dzdac | cells/dzdac.sp | dead-zone current, a floor of 340 nA and 6 binary bits of 10 nA |
 | replica | cells/replica.sp | diode copy of the CSI_P input, a six-times copy of CSI_N and a copy of MN3 against the 0.5 uA target, reset at each trial |
 | strongarm | cells/strongarm.sp | StrongARM comparator of Y against VREF |
 | powerstage | cells/powerstage.sp | MPASS, 1.2 mm of sg13_lv PMOS |
