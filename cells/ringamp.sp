@@ -52,6 +52,7 @@ xmlen lsup PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1    ; open until the bias run
 xmlip lon lo lsup VDD sg13_lv_pmos w=3u l=0.13u ng=1    ; lo falls only to the tail node, so a PMOS stage follows
 xmlin lon NB VSS VSS sg13_lv_nmos w=4u l=4u ng=4       ; 2 uA, so the boost lets go within a few ns; flows only while it is on
 xmldown PG lon ldn VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; L-H boost
+
 xmlsc ldn fade VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; fades at heavy load, as VDAMPP falls with the load
 xmlrest ldn NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1     ; one bias unit, 0.5 uA, so a slow heavy ramp still recovers
 xrfade VDAMPP fade VSS rhigh w=0.5u l=18.5u b=0        ; 50 kOhm and 1 pF, 50 ns, so the boost keeps its strength into a step

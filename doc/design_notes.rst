@@ -300,20 +300,160 @@ Extracted core
 
 The ring amplifier is drawn by ``layout/ringamp.py`` and passes DRC, LVS and extraction
 (``signoff run signoff/ringamp.toml``). On its extraction the LDO misses rows that its schematic
-meets. From a ``signoff run signoff/ldo.toml`` with the layout key set, stopped after the
-regulation, start-up and load-step benches had run:
-
-- ``regulation`` at tt reads 1.0017 V at 1 mA (0.8972 V on the schematic with estimated wire
-  loads), and all 10 mismatch samples read 0.993 to 1.008 V there. The boosts answer each other
-  at 1 mA.
-- ``startup`` at tt ends at 1.142 V, so VOUT never enters the 2 % band, and the bias current
-  does not settle before the SAR starts (1.94 us and 1.11 us on the schematic).
-- ``load_step`` undershoots by 337 to 416 mV over the five corners, against 219 to 306 mV on
-  the schematic, and overshoots by 327 mV at ff_cold and 377 mV at ff_hot.
-
-Cause: the extraction gives the boost comparators' nodes 3 to 8 fF of wiring, against the
-2 fF of the estimate, and the pull-down boost's drive node more again. Placement alone brought
-a first floorplan's 17 to 20 fF down to that, but the boosts have no margin for it. No fix was
-found. The LDO's rows therefore simulate the schematic with its estimated wire loads
+meets, so the LDO's rows still simulate the schematic with its estimated wire loads
 (``build/cells/ringamp.sp``, made by ``make wired`` from ``cells/ringamp.sp`` and
 ``cells/ringamp.wires``), and the extracted core stands in signoff/pending.
+
+The first placement split the pull-down comparator over two rows, its PMOS half at the end of
+one and its NMOS half in the next, so lad, lo and lon climbed between rows on Metal4. The
+placement now keeps each paragraph of the schematic in one row, gives the pull-down drive
+(xmlsc, xmlrest and the fade network) a paragraph of its own, tries both well orders for each
+paragraph, and leaves the bias lines NB and PB out of the net length it shortens, because
+their length costs no speed. Extracted wiring on a few nodes, in fF (``signoff extract`` of
+each placement, summed over every capacitance the node has):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - V1
+     - lad
+     - lo
+     - lon
+     - lt
+     - had
+     - hi
+     - hin
+     - pc
+   * - first
+     - 23.8
+     - 16.1
+     - 12.6
+     - 11.6
+     - 4.3
+     - 8.4
+     - 4.0
+     - 7.2
+     - 10.4
+   * - now
+     - 24.1
+     - 7.5
+     - 6.1
+     - 7.6
+     - 7.0
+     - 7.5
+     - 6.2
+     - 5.4
+     - 15.0
+
+The estimate in ``cells/ringamp.wires`` gives these nodes 2 to 4 fF.
+
+To find which wiring matters, ``load_step`` at tt (100 uA to 20 mA and back) was rerun on the
+first placement's extraction with one group of its capacitances taken out at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Undershoot (mV)
+     - Overshoot (mV)
+   * - extraction, first placement
+     - 382
+     - 292
+   * - without V1's couplings to other signals
+     - 381
+     - 292
+   * - without every capacitance of stage 3 and the near-target bias
+     - 368
+     - 292
+   * - without every capacitance of the boost comparators
+     - 241
+     - 261
+   * - without any wiring
+     - 237
+     - 258
+   * - extraction, placement now
+     - 329
+     - 291
+   * - schematic, no wire loads
+     - 254
+     - 240
+   * - schematic with estimated wire loads
+     - 270
+     - 196
+
+The undershoot follows the wiring of the boost comparators. The overshoot does not follow the
+wiring at all: the extracted devices alone give 258 mV, the bare schematic 240 mV and the
+schematic with 2 to 4 fF on eleven nodes 196 mV, so the heavy-to-light return has no margin of
+its own (see the next section). Doubling both comparator tails on the extraction gave 341 mV,
+and doubling the release sink of the pull-down boost as well gave 411 mV, because the boost then
+lets go sooner.
+
+On the extraction of the placement now, at tt: ``regulation`` reads 0.8962 V at 1 mA (code
+42), ``startup`` enters the band 1.92 us after EN but peaks at 1.180 V, and ``load_step`` with
+ilow = 1 mA overshoots by 228 mV (134 mV on the schematic, own row 200 mV). The first
+placement's extraction peaked at 0.901 V in ``startup`` at tt, so the start-up peak is as
+sensitive to the boost wiring as the undershoot.
+
+Heavy-to-light return
+---------------------
+
+At tt on the schematic with estimated wire loads the pull-up boost turns on 40 ns into the
+100 ns ramp from 20 mA, lets go 16 ns later while VOUT dips back under its threshold, turns on
+again 30 ns after that and then holds. PG reaches its 100 uA level (0.87 V) only at the peak of
+VOUT, 130 ns after the ramp began, and the pull-up current through the clamp has fallen from
+14 uA to 2 uA by then because pc nears VDD. Attempts recorded for ``overshoot`` (``load_step``,
+schematic with estimated wire loads):
+
+- hysteresis on the pull-up comparator, a copy of xmha switched in by hi (release near
+  VREF + 23 mV with a 1 um copy, near VREF with 3 um): 207 and 218 mV at tt, against 196 mV;
+- pull-up boost xmhup at 0.6 um: 183 mV at tt and 256 mV at ff_hot (259 mV at 0.3 um);
+- xmhup at 1.2 um: 215 mV at tt and 186 mV at ff_hot.
+
+The figure does not move steadily with the strength of the boost, because the chatter in the
+first 50 ns of the ramp decides it. None of these is built.
+
+Middle loads at the corners
+---------------------------
+
+The own rows ``overshoot_mid``, ``settle_fall_mid`` and ``ripple_mid`` now run at every corner
+(``load_step`` with ilow = 1 and 5 mA, ``steady`` at 1, 2 and 5 mA, schematic with estimated
+wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overshoot to 1 / 5 mA (mV)
+     - Settling to 1 / 5 mA (us)
+     - Hold at 1 / 2 / 5 mA (mV pp)
+   * - tt
+     - 134 / 122
+     - 0.38 / 0.46
+     - met in CI
+   * - ss_cold
+     - 122 / 76
+     - 0.66 / 0.68
+     - 3.6 / 3.6 / 3.1
+   * - ss_hot
+     - 181 / 149
+     - 1.73 / 3.46
+     - 0.17 / 0.46 / 0.44
+   * - ff_cold
+     - 116 / 105
+     - 0.25 / 0.40
+     - 1.7 / 1.8 / 196
+   * - ff_hot
+     - 171 / 155
+     - 0.21 / 0.33
+     - 0.58 / 0.17 / 0.03
+
+Two cases miss:
+
+- **Return to 5 mA at ss_hot.** After the step from 20 mA VOUT sits at 0.94 V, just under the
+  pull-up boost's threshold, and PG climbs only through the pull-up limit at its 56 nA cap,
+  so VOUT needs 3.46 us to come within 1 %.
+- **5 mA hold at ff_cold.** The two boosts answer each other with a 33 ns period and VOUT runs
+  from 0.827 to 1.022 V while PG moves only from 0.815 to 0.848 V. At 5 mA and ff_cold 8 mV of
+  PG moves the pass current by about 1.5 mA, and each boost keeps driving for a few ns after
+  VOUT is back across its threshold, so one boost's overshoot crosses the other's threshold.

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import math
 import os
 import re
@@ -44,6 +45,7 @@ TRACK_PITCH = 0.7      # Metal2 tracks, wider than the minimum to cut their coup
 GRID = 0.005
 TIE_X = 0.6            # drop of each segment's substrate or well tie, from its start
 SEGMENT_GAP = 1.5      # between an NMOS and a PMOS segment of a row
+EXHAUSTIVE = 6         # blocks of one kind whose every order is tried
 
 # MODELS
 NMOS = "sg13_lv_nmos"
@@ -52,6 +54,7 @@ RHIGH = "rhigh"
 CMIM = "cap_cmim"
 WIRE_ESTIMATES = {"cparasitic", "rparasitic"}
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
+BIAS = {"NB", "PB"}    # steady gate lines, whose length costs no speed
 
 # MATCHED GROUPS
 # Stage 1 in common centroid: each device is split into two parallel halves, with a dummy at
@@ -363,8 +366,8 @@ def place_row(units):
 
 
 def arrange(units, first):
-    """A paragraph's units with the well kind FIRST leading, its blocks swapped within each kind
-    while that shortens the paragraph's signal nets, the longest first (sum of squared spans)."""
+    """The cost (sum of squared spans of the signal nets) and the units of a paragraph with the well
+    kind FIRST leading, its blocks swapped within each kind while that shortens the nets."""
     blocks = {}
     for unit in units:
         if unit.well != "cap":
@@ -376,41 +379,51 @@ def arrange(units, first):
         spans = {}
         for unit, x in place_row([unit for group in groups for block in group for unit in block])[0]:
             for net, dx, _ in unit.drops:
-                if net not in SUPPLY.values():
+                if net not in SUPPLY.values() and net not in BIAS:
                     spans.setdefault(net, []).append(x + dx)
         return sum((max(xs) - min(xs)) ** 2 for xs in spans.values())
 
+    # Each kind in turn takes its best order for the other's, exhaustively where it has few blocks.
     best, better = length(kinds), True
     while better:
         better = False
-        for group in kinds:
-            for i in range(len(group)):
-                for j in range(i + 1, len(group)):
-                    group[i], group[j] = group[j], group[i]
-                    trial = length(kinds)
-                    if trial < best - 1e-6:
-                        best, better = trial, True
-                    else:
-                        group[i], group[j] = group[j], group[i]
-    return [unit for group in kinds for block in group for unit in block]
+        for k, group in enumerate(kinds):
+            if len(group) <= EXHAUSTIVE:
+                orders = itertools.permutations(group)
+            else:
+                orders = (swapped(group, i, j) for i in range(len(group)) for j in range(i + 1, len(group)))
+            for order in orders:
+                trial = length([list(order) if n == k else other for n, other in enumerate(kinds)])
+                if trial < best - 1e-6:
+                    best, better = trial, True
+                    group[:] = order
+    return best, [unit for group in kinds for block in group for unit in block]
+
+
+def swapped(group, i, j):
+    order = list(group)
+    order[i], order[j] = order[j], order[i]
+    return order
+
+
+def shortest(units):
+    """The paragraph in whichever well order gives it the shorter signal nets."""
+    return min((arrange(units, first) for first in ("nmos", "pmos")), key=lambda found: found[0])[1]
 
 
 def plan_rows(ordered):
     # Rows fill paragraph by paragraph in schematic order, so the NMOS and PMOS halves of a
-    # stage share one channel. A paragraph that fits in a row is not split, and it starts with
-    # the well kind that ended the row so far.
+    # stage share one channel. A paragraph that fits in a row is not split.
     paragraphs = {}
     for paragraph, unit in ordered:
         paragraphs.setdefault(paragraph, []).append(unit)
     rows, current, caps = [], [], []
     for units in paragraphs.values():
         caps += [unit for unit in units if unit.well == "cap"]
-        last = well_of(current[-1]) if current else "nmos"
-        sequence = arrange(units, last)
+        sequence = shortest(units)
         if current and place_row(current + sequence)[2] > ROW_WIDTH >= place_row(sequence)[2]:
             rows.append(current)
             current = []
-            sequence = arrange(units, "nmos")
         for unit in sequence:
             if current and place_row(current + [unit])[2] > ROW_WIDTH:
                 rows.append(current)
