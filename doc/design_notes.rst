@@ -457,3 +457,46 @@ Two cases miss:
   from 0.827 to 1.022 V while PG moves only from 0.815 to 0.848 V. At 5 mA and ff_cold 8 mV of
   PG moves the pass current by about 1.5 mA, and each boost keeps driving for a few ns after
   VOUT is back across its threshold, so one boost's overshoot crosses the other's threshold.
+
+Two shapes were tried side by side against the 5 mA hold at ff_cold (``steady`` and the
+light-to-heavy ``load_step`` from 100 uA, schematic with estimated wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - 5 mA hold, ff_cold (mV pp)
+     - Step at tt, under / over (mV)
+     - Step at ff_cold, under / over (mV)
+   * - before
+     - 196
+     - 270 / 196
+     - 238 / 171
+   * - hold-off both ways, 80 ns
+     - 204
+     - not run
+     - not run
+   * - hold-off both ways, 0.3 us
+     - 0.71
+     - 281 / 253
+     - not run
+   * - hold-off of the pull-up boost only, 0.3 us
+     - 0.60
+     - 272 / 201
+     - 241 / 136
+   * - pull-down fade drawing a quarter of the sense
+     - 0.77
+     - 273 / 195
+     - 258 / 175
+
+The hold-off of 80 ns only slowed the relay to a 170 ns period, because the near-target drive
+moves VOUT by about 0.1 mV/ns. The 0.3 us hold-off held VOUT above 0.95 V for 316 ns after the
+light-to-heavy step at ff_cold (41 ns before) and lengthened ``settle_up_us`` from 0.29 to
+0.38 us at tt. The fade (xmlfade drawing a quarter of the sense current from the filtered node
+through the 50 kOhm resistor, so that xmlsc turns off from about 3 mA up) costs 19 mV of
+undershoot at ss_hot (334 to 353 mV), and its review (DR45) pointed at steps that start from a
+middle load. ``load_step`` with ilow = 1 mA then read 415 mV of undershoot at tt (152 mV
+before) and 473 mV at ss_hot (370 mV before), and 265 mV at tt from 5 mA (217 mV before). No
+shape was built, and the 5 mA hold at ff_cold stays listed. Both shapes trade the relay at
+5 mA against the drive that a step from 5 mA needs, so the boosts' release delay is what must
+shrink.

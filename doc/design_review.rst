@@ -351,3 +351,57 @@ reviewer's figure is an estimate, the fix column says what the project's runs sh
      - The testbench also checks the floor against 33 to 35 LSB (``floor_units``), and its
        tests show a floor of 24 and of 44 units failing.
      - ``tests/cases/dzdac_tb.sp``, ``tests/test_block_decks.py``.
+
+Review of the load-following fade of the pull-down boost
+--------------------------------------------------------
+
+The section "Pull-down boost that fades with the load" of ``doc/revision.rst`` was read before
+it was built by one reviewer who had only the specification and that text. The reviewer
+worked by hand and ran nothing. Its second finding was confirmed by a run, and the change was
+not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR44
+     - The fade current discharges the filtered node directly, so the boost turns off partway
+       through a 100 ns edge to 20 mA; at ss_hot the undershoot reads 352.9 mV against
+       334 mV before.
+     - blocker
+     - Not built. A slow path of about 1 us for the fade was proposed; it would keep the
+       boost through the edge but not help a step from a standing middle load (DR45).
+     - ``load_step`` at ss_hot (proposed shape, run on a trial branch).
+   * - DR45
+     - From a standing 1 to 5 mA the faded boost leaves about 1 uA of pull-down drive, so a
+       step to 20 mA undershoots more than the step from 100 uA.
+     - serious
+     - Confirmed, not built. ``load_step`` with ilow = 1 mA read 415 mV at tt (152 mV before)
+       and 473 mV at ss_hot (370 mV before), and 265 mV at tt with ilow = 5 mA (217 mV
+       before). Shortening the release of both boosts is the next step. Steps from a middle
+       load print ``undershoot_mv`` but have no row of their own yet.
+     - ``load_step`` with ilow = 1 and 5 mA, tt and ss_hot.
+   * - DR46
+     - The 1 us ramp to 20 mA in ``steady`` at ss_cold and ss_hot has only about 0.56 uA of
+       pull-down drive above 3 to 5 mA, the case the 0.5 uA floor was added for.
+     - serious
+     - Not built, so not run on the proposed shape.
+     - ``steady`` at 20 mA, ss_cold and ss_hot.
+   * - DR47
+     - The fade current is drawn from VDAMPP, which also biases the pull-down near-target
+       limit, raising its light-load bias by up to a quarter and the ground current by 0.2 to
+       0.35 uA.
+     - minor
+     - Not built.
+     - ``steady`` at 100 uA.
+   * - DR48
+     - The onset of the fade rests on the absolute value of rhigh and on xmlsc's threshold,
+       so it moves by 20 to 30 % with the resistor corner at ss_cold.
+     - minor
+     - Not built.
+     - Stack current against load at every corner and crossing.

@@ -138,3 +138,35 @@ Middle loads at every corner
 ----------------------------
 
 The own rows for returns to 1 and 5 mA and for holds at 1, 2 and 5 mA run at every corner.
+
+Pull-down boost that fades with the load
+----------------------------------------
+
+At ff_cold and 5 mA the two boosts answer each other with a 33 ns period, and VOUT runs from
+0.83 to 1.02 V (``steady``, 196 mV peak to peak). There the pass device's transconductance is
+so high that 8 mV of PG moves the pass current by about 1.5 mA, and each boost keeps driving for
+a few ns after VOUT is back across its threshold, so one boost's excess crosses the other's
+threshold. The pull-down boost already fades through xmlsc, whose gate follows VDAMPP through a
+50 ns filter (50 kOhm and 1 pF), but at 5 mA it still carried about 18 uA.
+
+- A copy of the sense diode at about a quarter (xmlfade, 1u/4u, gate VDAMP) draws its current
+  from the filtered node through the 50 kOhm resistor, so the drop grows with the load and
+  turns xmlsc off. The stack current at ff_cold falls from 111, 71, 50, 36 and 18 uA at
+  100 uA, 1, 2, 3 and 5 mA to 109, 54, 25, 10 and 0.4 uA. The 0.5 uA floor (xmlrest) stays.
+- The pull-up boost is unchanged, because the heavy-to-light overshoot needs it strong while
+  the load is still near 20 mA.
+- A hold-off that keeps the pull-up boost off for about 0.3 us after the pull-down boost lets
+  go was tried side by side. It cured the 5 mA hold as well (0.60 mV) but held VOUT above
+  0.95 V for 316 ns after the light-to-heavy step at ff_cold (41 ns before), lengthened the
+  rise settling and took the tt overshoot to 200.7 mV, so it was not chosen.
+
+Runs of the proposed shape (schematic with estimated wire loads): ``steady`` at ff_cold reads
+0.77 mV at 5 mA, 1.41 mV at 2 mA, 0.29 mV at 100 uA and 0.93 mV at 20 mA; ``load_step`` from
+100 uA reads 272.5 and 195.2 mV at tt, 258.2 and 174.5 mV at ff_cold, and 352.9 and 191.8 mV
+at ss_hot, where the undershoot was 334 mV before.
+
+The review (DR44 to DR48) found that a step from a middle load to 20 mA loses its pull-down
+drive, and ``load_step`` with ilow = 1 mA confirmed it: 415 mV of undershoot at tt against
+152 mV, and 473 mV at ss_hot against 370 mV. The fade is therefore not built, and the 5 mA hold
+at ff_cold stays listed. A shorter release of both boosts, which the hold at 5 mA and the step
+from 5 mA both need, is the next step.
