@@ -644,7 +644,7 @@ def report(outcomes, command):
         "Run",
         "---",
         "",
-        f"The results below come from ``{command}`` on the schematic with estimated wire loads "
+        f"The results below come from ``{command}`` on the schematic, the ring amplifier without its wire estimate and the other blocks with theirs "
         f"({state}, sources digest {digest}). They cover {corners} only.",
         "",
     ]

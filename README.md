@@ -114,9 +114,8 @@ make test     # the project's own tests, then signoff run on signoff/ringamp.tom
 ```
 
 `make calsweep` compares the SAR's code with a static sweep of all 64 codes on the replica at tt,
-ss_cold and ff_hot, and runs the regulator with the code tied to 000000. It takes about 13 minutes
-a corner, so CI does not run it. doc/calsweep.rst still holds the tt run of the first circuit; the
-three-corner run of the revised circuit has not been recorded. `make crossings` runs the shortest
+ss_cold and ff_hot, and runs the regulator with the code tied to 000000. It took about 55 minutes
+for the three corners, so CI does not run it. Its run is in doc/calsweep.rst, misses too. `make crossings` runs the shortest
 benches at the crossing corners of crossings/ldo_crossings.toml; its one run is in doc/crossings.rst.
 
 ## Run times
