@@ -49,11 +49,11 @@ case found in the plan, its fix and the run that covers it.
 ## Results
 
 Every row of signoff/ldo.limits.toml and of the project's own rows in signoff/ldo.toml, with the
-worst figure over the row's corners from the CI run of commit 83a15fb (`.ci/run` on a clean clone
+worst figure over the row's corners from the CI run of commit 0c1dda6 (`.ci/run` on a clean clone
 with an empty HOME). Every analog figure comes from the schematic: the ring amplifier is drawn
 and passes DRC, LVS and extraction, but the LDO's rows simulate its schematic with estimated wire
-loads (build/cells/ringamp.sp, made by `make wired`), because on the extraction the boosts answer
-each other at 1 mA (doc/design_notes.rst, Extracted core). No figure comes from the model. A missed
+loads (build/cells/ringamp.sp, made by `make wired`), because on the extraction the load steps
+and the start-up peak miss at tt (doc/design_notes.rst, Extracted core). No figure comes from the model. A missed
 row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Where | Source | Status |
@@ -68,7 +68,7 @@ row stands in signoff/pending with its reason.
 | settle_fall | at most 2 us | 2.46 us | ss_hot | schematic | missed |
 | ground_current | at most 25 uA | 14.6 uA | tt, 100 uA | schematic | met |
 | enable_time | at most 10 us | 2.81 us | ss_cold | schematic | met |
-| line | at most 10 mV | 8.75 mV | ss_hot | schematic | met |
+| line | at most 10 mV | 8.76 mV | ss_hot | schematic | met |
 | ripple | at most 10 mV | 2.14 mV | tt, 20 mA | schematic | met |
 | limit_cycle | at most 1 mV | 0.87 mV | ff_cold, 20 mA | schematic | met |
 | phase_margin | at least 45 deg | no operating point | ss_cold, ff_cold 20 mA (4.8 deg at ff_cold 100 uA) | schematic | missed |
@@ -81,18 +81,19 @@ row stands in signoff/pending with its reason.
 | flow_violations | 0 | 0 | detailed route | routed logic | met |
 | ground_current_stretch (stretch) | at most 12 uA | 14.6 uA | tt, 100 uA | schematic | missed |
 | deadzone_mismatch (stretch) | at most 15 % | not printed yet | | schematic | not measured |
-| overshoot_mid (own) | at most 200 mV | 134 mV | tt, 20 to 1 mA | schematic | met |
-| settle_fall_mid (own) | at most 2 us | 0.46 us | tt, 20 to 5 mA | schematic | met |
-| ripple_mid (own) | at most 10 mV | 5.16 mV | tt, 2 mA | schematic | met |
+| overshoot_mid (own) | at most 200 mV | 181 mV | ss_hot, 20 to 1 mA | schematic | met |
+| settle_fall_mid (own) | at most 2 us | 3.46 us | ss_hot, 20 to 5 mA (0.46 us at tt) | schematic | missed |
+| ripple_mid (own) | at most 10 mV | 196 mV | ff_cold, 5 mA (5.16 mV at tt) | schematic | missed |
 | line_ramp (own) | at most 10 mV | 50.9 mV | ff_hot | schematic | missed |
 | startup_peak (own) | at most 0.95 V | 1.317 V | ff_cold | schematic | missed |
-| calibrated_code (own) | 1 to 62 | 63 | ss_cold | schematic | missed |
-| calibrated_code_mismatch (own) | 1 to 62 | 36 to 48 | tt, 10 samples | schematic | met |
-| replica_settle (own) | at most 1 LSB | no value | ss_cold (0 LSB elsewhere) | schematic | missed |
+| calibrated_code (own) | 1 to 62 | 16 to 44 | ff_hot and ss_cold | schematic | met |
+| calibrated_code_mismatch (own) | 1 to 62 | 14 to 24 | tt, 10 samples | schematic | met |
+| replica_settle (own) | at most 1 LSB | 0 LSB | every corner | schematic | met |
 
-Locked rows met: 15 of 21. The drawn ring amplifier (`signoff run signoff/ringamp.toml`) ends in
-SIGNOFF PASS: zero DRC errors, an LVS match of 56 devices, 11,208 um2, 414 fF of extracted wiring,
-its rest-current row (8.4 to 11.7 uA) and its planted layout fault caught by LVS. scripts/kitrules.py
+Locked rows met: 15 of 21. Own rows met: 4 of 8. The drawn ring amplifier (`signoff run
+signoff/ringamp.toml`) ends in SIGNOFF PASS: zero DRC errors, an LVS match of 56 devices,
+11,734 um2, 391 fF of extracted wiring, its rest-current row (8.4 to 11.7 uA) and its planted
+layout fault caught by LVS. scripts/kitrules.py
 finds no LU.b or wide-line spacing violation on it (worst LU.b distance 4.9 um). Planted faults in
 place: the SAR strobe edge (logic), the bias power-down polarity (circuit) and a skipped drain via
 (layout).
@@ -120,10 +121,11 @@ benches at the crossing corners of crossings/ldo_crossings.toml; its one run is 
 
 ## Run times
 
-The CI run of commit 83a15fb on 8 cores took 21 min 40 s in all (`.ci/run`, clean clone, empty
-HOME), of which the LDO's spec check took 1064 s, its faults 154 s and the ring amplifier's
-configuration about 20 s. The tests took 57 s. Per-bench times were not measured again in this
-revision.
+The CI run of commit 0c1dda6 on 8 cores took 26 min 0 s in all (`.ci/run`, clean clone in a
+folder with capitals in its path, empty HOME), of which the LDO's spec check took 1322 s, its
+faults 166 s, the ring amplifier's configuration about 20 s and the tests 48 s. The longest
+single run is the 5 mA hold at ff_cold in `steady` (about 10 minutes), where the boosts answer
+each other. Per-bench times were not measured otherwise.
 
 ## Layout
 
