@@ -1,5 +1,4 @@
 import argparse
-import itertools
 import math
 import os
 import re
@@ -45,7 +44,6 @@ TRACK_PITCH = 0.7      # Metal2 tracks, wider than the minimum to cut their coup
 GRID = 0.005
 TIE_X = 0.6            # drop of each segment's substrate or well tie, from its start
 SEGMENT_GAP = 1.5      # between an NMOS and a PMOS segment of a row
-EXHAUSTIVE = 6         # blocks of one kind whose every order is tried
 
 # MODELS
 NMOS = "sg13_lv_nmos"
@@ -383,27 +381,19 @@ def arrange(units, first):
                     spans.setdefault(net, []).append(x + dx)
         return sum((max(xs) - min(xs)) ** 2 for xs in spans.values())
 
-    # Each kind in turn takes its best order for the other's, exhaustively where it has few blocks.
     best, better = length(kinds), True
     while better:
         better = False
-        for k, group in enumerate(kinds):
-            if len(group) <= EXHAUSTIVE:
-                orders = itertools.permutations(group)
-            else:
-                orders = (swapped(group, i, j) for i in range(len(group)) for j in range(i + 1, len(group)))
-            for order in orders:
-                trial = length([list(order) if n == k else other for n, other in enumerate(kinds)])
-                if trial < best - 1e-6:
-                    best, better = trial, True
-                    group[:] = order
+        for group in kinds:
+            for i in range(len(group)):
+                for j in range(i + 1, len(group)):
+                    group[i], group[j] = group[j], group[i]
+                    trial = length(kinds)
+                    if trial < best - 1e-6:
+                        best, better = trial, True
+                    else:
+                        group[i], group[j] = group[j], group[i]
     return best, [unit for group in kinds for block in group for unit in block]
-
-
-def swapped(group, i, j):
-    order = list(group)
-    order[i], order[j] = order[j], order[i]
-    return order
 
 
 def shortest(units):
