@@ -1,7 +1,7 @@
 PYTHON ?= python3
 COSIM_DIR := build/dzcal
 
-all: cosim layout wired
+all: cosim layout probes
 	signoff sim signoff/ldo.toml regulation --corner tt
 
 # LOGIC CO-SIMULATION
@@ -24,14 +24,16 @@ layout: build/layout/ringamp.gds
 build/layout/ringamp.gds: layout/ringamp.py cells/ringamp.sp
 	$(PYTHON) layout/ringamp.py --out $@
 
-# The LDO's rows simulate the ring amplifier's schematic with its estimated wire loads until its
-# extraction holds them. The drawn cell's schematic carries none, because LVS takes them for
-# ideal capacitors, so the build adds them to a copy.
-wired: build/cells/ringamp.sp
+# Magic numbers the devices of the flat extraction, so the benches that probe a device of the
+# drawn core take its extracted name from this include.
+PROBED := xm3n xm3p
 
-build/cells/ringamp.sp: cells/ringamp.sp cells/ringamp.wires
-	mkdir -p $(dir $@)
-	sed '/^\.ends ringamp/e cat $(word 2,$^)' $< > $@
+probes: build/probes/ringamp.sp
+
+build/probes/ringamp.sp: build/layout/ringamp.gds cells/ringamp.sp scripts/devnames.py
+	signoff extract signoff/ringamp.toml ringamp
+	$(PYTHON) scripts/devnames.py --schematic cells/ringamp.sp --extracted build/extracted/ringamp.spice \
+	  --cell ringamp $(addprefix --device ,$(PROBED)) --out $@
 
 # Rewrites doc/ringamp_layout.png from the GDS.
 layout-png: build/layout/ringamp.gds
@@ -53,7 +55,7 @@ calsweep: cosim
 CROSSING_CORNERS := ss_cold_bcs ff_hot_low ff_hot_low_wcs
 CROSSING_RUNS := startup steady:1e-4 steady:0.02 load_step
 
-crossings: cosim
+crossings: cosim layout probes
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for run in $(CROSSING_RUNS); do \
 	  bench=$${run%%:*}; load=$${run#*:}; at=""; tag=$$bench; \
@@ -64,7 +66,7 @@ crossings: cosim
 	done; done
 
 # TESTS
-test: cosim layout wired
+test: cosim layout probes
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ringamp.toml
 	signoff run signoff/ldo.toml
@@ -72,4 +74,4 @@ test: cosim layout wired
 clean:
 	rm -rf build
 
-.PHONY: all cosim layout wired layout-png tables calsweep crossings test clean
+.PHONY: all cosim layout probes layout-png tables calsweep crossings test clean

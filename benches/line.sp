@@ -1,6 +1,7 @@
 line: VOUT settled at VDD 1.08, 1.2 and 1.32 V at 10 mA after calibration at the corner's supply
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/ldo.sp
+.include $ROOT/build/probes/ringamp.sp
 
 * SUPPLY AND INPUTS
 * Calibration runs at the corner's supply. From 7 us VDD moves in 1 us between holds at 1.2,
@@ -27,7 +28,7 @@ xload vout 0 irefl irefh load_sink
 .option method=gear reltol=1e-4
 .tran 2n 32u uic
 .control
-save v(vout) @n.xdut.xcore.xringamp.xm3n.nsg13_lv_nmos[ids] @n.xdut.xcore.xringamp.xm3p.nsg13_lv_pmos[ids]
+save v(vout) @n.xdut.xcore.xringamp.{$dev_xm3n}.nsg13_lv_nmos[ids] @n.xdut.xcore.xringamp.{$dev_xm3p}.nsg13_lv_pmos[ids]
 run
 meas tran vout_pre_en_v min v(vout) from=0 to=1u
 
@@ -46,8 +47,8 @@ meas tran vout_high_early avg v(vout) from=26u to=26.5u
 meas tran vout_mid_down_early avg v(vout) from=31u to=31.5u
 
 * STAGE-3 CURRENT AT BOTH SUPPLY ENDS
-let i3n = 1e9*abs(@n.xdut.xcore.xringamp.xm3n.nsg13_lv_nmos[ids])
-let i3p = 1e9*abs(@n.xdut.xcore.xringamp.xm3p.nsg13_lv_pmos[ids])
+let i3n = 1e9*abs(@n.xdut.xcore.xringamp.{$dev_xm3n}.nsg13_lv_nmos[ids])
+let i3p = 1e9*abs(@n.xdut.xcore.xringamp.{$dev_xm3p}.nsg13_lv_pmos[ids])
 meas tran i3n_low_na avg i3n from=17.5u to=18u
 meas tran i3p_low_na avg i3p from=17.5u to=18u
 meas tran i3n_high_na avg i3n from=26.5u to=27u
