@@ -1,6 +1,7 @@
 regulation: VOUT at 100 uA, 1 mA, 10 mA and 20 mA after calibration
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/ldo.sp
+.include $ROOT/build/probes/ringamp.sp
 
 * SUPPLY AND INPUTS
 vsupply vdd 0 pwl(0 0 200n {vdd})
@@ -26,6 +27,7 @@ xload vsink 0 irefl irefh load_sink
 .tran 2n 27u uic
 .control
 save v(vdd) v(vout) v(ready) i(vmeter) v(xdut.b0n) v(xdut.b1n) v(xdut.b2n) v(xdut.b3n) v(xdut.b4n) v(xdut.b5n)
+save @n.xdut.xcore.xringamp.{$dev_xm3n}.nsg13_lv_nmos[ids] @n.xdut.xcore.xringamp.{$dev_xm3p}.nsg13_lv_pmos[ids]
 run
 meas tran vout_pre_en_v min v(vout) from=0 to=1u
 meas tran t_ready when v(ready)=0.5 rise=1
@@ -42,6 +44,10 @@ meas tran code_b2n_v find v(xdut.b2n) at=8u
 meas tran code_b1n_v find v(xdut.b1n) at=8u
 meas tran code_b0n_v find v(xdut.b0n) at=8u
 meas tran vdd_v find v(vdd) at=8u
+let i3n = 1e9*abs(@n.xdut.xcore.xringamp.{$dev_xm3n}.nsg13_lv_nmos[ids])
+let i3p = 1e9*abs(@n.xdut.xcore.xringamp.{$dev_xm3p}.nsg13_lv_pmos[ids])
+meas tran i3n_100u_na avg i3n from=8u to=9u
+meas tran i3p_100u_na avg i3p from=8u to=9u
 
 * CALIBRATED CODE
 * The bits are active low.
@@ -54,5 +60,12 @@ echo "vout_v = $&vout_10m"
 echo "vout_v = $&vout_20m"
 echo "vout_1ma_v = $&vout_1m"
 echo "code = $&code"
+
+* REST CURRENT OF THE OUTPUT DEVICES
+* MN3 and MP3 at 100 uA, against 0.0856 nA, their sum at tt without mismatch.
+let iq_rest = i3n_100u_na + i3p_100u_na
+let iq_error = 100*abs(iq_rest/0.0856 - 1)
+echo "iq_rest_na = $&iq_rest"
+echo "iq_error_pct = $&iq_error"
 .endc
 .end
