@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -72,8 +74,19 @@ def test_code_fails_on_a_missing_bit():
 
 # START-UP STATE
 
-def test_state_from_an_ngspice_raw_file():
-    code, state = stability.calibrated_state(CASES / "stability_state.raw", VDD)
+@pytest.fixture(scope="module")
+def state_raw(tmp_path_factory):
+    """The raw file that ngspice writes for tests/cases/stability_state.sp."""
+    folder = tmp_path_factory.mktemp("state")
+    shutil.copy(CASES / "stability_state.sp", folder)
+    result = subprocess.run(["ngspice", "-b", "stability_state.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "stability_state.raw"
+
+
+def test_state_from_an_ngspice_raw_file(state_raw):
+    code, state = stability.calibrated_state(state_raw, VDD)
     assert code == 0b010110
     assert state["xdut.xcore.pg"][-1] == pytest.approx(0.6, abs=1e-6)
     lines = stability.start_nodesets(state)
@@ -91,16 +104,16 @@ def test_nodesets_leave_device_nodes_out():
     assert not [line for line in lines if "#" in line]
 
 
-def test_state_fails_on_a_control_level_unlike_the_ties(tmp_path):
-    text = (CASES / "stability_state.raw").read_text()
+def test_state_fails_on_a_control_level_unlike_the_ties(tmp_path, state_raw):
+    text = state_raw.read_text()
     text = text.replace("v(xdut.caln)", "swap").replace("v(xdut.cal)", "v(xdut.caln)").replace("swap", "v(xdut.cal)")
     (tmp_path / "state.raw").write_text(text)
     with pytest.raises(StabilityError, match="cal is 1 after READY"):
         stability.calibrated_state(tmp_path / "state.raw", VDD)
 
 
-def test_state_fails_without_a_bit(tmp_path):
-    text = (CASES / "stability_state.raw").read_text().replace("v(xdut.b2n)", "v(xdut.b2)")
+def test_state_fails_without_a_bit(tmp_path, state_raw):
+    text = state_raw.read_text().replace("v(xdut.b2n)", "v(xdut.b2)")
     (tmp_path / "state.raw").write_text(text)
     with pytest.raises(StabilityError, match="xdut.b2n"):
         stability.calibrated_state(tmp_path / "state.raw", VDD)
@@ -113,8 +126,8 @@ def test_state_fails_without_a_bit(tmp_path):
     lambda text: text.replace("Flags: real", "Flags: complex"),
     lambda text: "",
 ])
-def test_raw_file_garbled_fails(tmp_path, edit):
-    (tmp_path / "state.raw").write_text(edit((CASES / "stability_state.raw").read_text()))
+def test_raw_file_garbled_fails(tmp_path, state_raw, edit):
+    (tmp_path / "state.raw").write_text(edit(state_raw.read_text()))
     with pytest.raises(StabilityError):
         stability.calibrated_state(tmp_path / "state.raw", VDD)
 
