@@ -299,10 +299,9 @@ Extracted core
 --------------
 
 The ring amplifier is drawn by ``layout/ringamp.py`` and passes DRC, LVS and extraction
-(``signoff run signoff/ringamp.toml``). On its extraction the LDO misses rows that its schematic
-meets, so the LDO's rows still simulate the schematic with its estimated wire loads
-(``build/cells/ringamp.sp``, made by ``make wired`` from ``cells/ringamp.sp`` and
-``cells/ringamp.wires``), and the extracted core stands in signoff/pending.
+(``signoff run signoff/ringamp.toml``). The figures in this section were taken while the LDO's
+rows still simulated the schematic with an estimate of 2 to 4 fF on eleven nodes. Every row now
+simulates the extraction (see Rows on the extracted core), and the estimate is gone.
 
 The first placement split the pull-down comparator over two rows, its PMOS half at the end of
 one and its NMOS half in the next, so lad, lo and lon climbed between rows on Metal4. The
@@ -346,7 +345,7 @@ each placement, summed over every capacitance the node has):
      - 5.4
      - 15.0
 
-The estimate in ``cells/ringamp.wires`` gives these nodes 2 to 4 fF.
+The wire estimate that the rows used before gave these nodes 2 to 4 fF.
 
 To find which wiring matters, ``load_step`` at tt (100 uA to 20 mA and back) was rerun on the
 first placement's extraction with one group of its capacitances taken out at a time:
@@ -500,3 +499,83 @@ before) and 473 mV at ss_hot (370 mV before), and 265 mV at tt from 5 mA (217 mV
 shape was built, and the 5 mA hold at ff_cold stays listed. Both shapes trade the relay at
 5 mA against the drive that a step from 5 mA needs, so the boosts' release delay is what must
 shrink.
+
+Rows on the extracted core
+--------------------------
+
+The ring amplifier now has its layout key in ``signoff/ldo.toml``, so every row of the LDO
+simulates Magic's extraction of the drawn core, while the other blocks stay schematic with
+their estimated wiring. No circuit was changed for this. Worst figures over the corners, from
+the CI run of 0c1dda6 (schematic with the wire estimate) and from ``signoff run
+signoff/ldo.toml`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic with estimate
+     - Extracted core
+   * - function, vout_1ma
+     - 0.886 V, ss_hot
+     - 1.039 V, ff_cold 1 mA
+   * - undershoot
+     - 334 mV, ss_hot
+     - 385 mV, ss_hot
+   * - overshoot
+     - 259 mV, ff_hot
+     - 386 mV, ff_hot
+   * - settle_fall
+     - 2.46 us, ss_hot
+     - 2.13 us, ss_hot
+   * - enable_time
+     - 2.81 us, ss_cold
+     - no value at ff_cold
+   * - bias_startup
+     - 1.40 us, ss_cold
+     - no value at ff_cold
+   * - line
+     - 8.76 mV, ss_hot
+     - 10.47 mV, ss_hot
+   * - limit_cycle
+     - 0.87 mV, ff_cold 20 mA
+     - 8.45 mV, ff_cold 100 uA
+   * - ripple_mid
+     - 196 mV, ff_cold 5 mA
+     - 441 mV, ff_cold 2 mA
+   * - overshoot_mid
+     - 181 mV, ss_hot
+     - 365 mV, ff_cold 1 mA
+
+Most of the new misses come from one case. At ff_cold and 1 mA the two boosts answer each
+other with an 86 ns period: VOUT runs from 0.833 to 1.262 V while PG moves only from 0.840 to
+0.931 V (the ``regulation`` deck of that run rerun from its folder with PG and the boost
+drives saved). On the schematic with the estimate the same relay appeared only at 5 mA. It
+holds VOUT at 0.975 V at the end of ``startup``, so ``enable_time`` finds no entry into the
+band, and it moves the NB diode current between 0.39 and 0.48 uA, so ``bias_startup`` finds no
+settled value. It is the failing case of DR60, and the rate term of the next revision is its
+fix. The planted bias fault was aimed at ``enable_time``, which now misses without it, so the
+same patch is also judged by ``function_tt`` at tt.
+
+Device currents of the drawn core
+---------------------------------
+
+Magic numbers the devices of the flat extraction (MN3's switch xm3n is X3, MP3's xm3p is
+X16), so a bench cannot probe them by their schematic names. ``make probes`` runs ``signoff
+extract`` on the drawn core and ``scripts/devnames.py``, which finds each probed device by its
+nets, model, length and width and writes ``build/probes/ringamp.sp``. The ``line`` and
+``regulation`` decks include it and probe ``{$dev_xm3n}`` and ``{$dev_xm3p}``. A device drawn
+in several pieces is refused, so only single devices can be probed this way, and a run with
+``--schematic`` finds no such device.
+
+Rest current of the output devices
+----------------------------------
+
+``regulation`` prints ``iq_rest_na``, the sum of the MN3 and MP3 currents over the 100 uA
+hold, and ``iq_error_pct``, its distance from 0.0856 nA, the same sum at tt without mismatch
+(``signoff sim signoff/ldo.toml regulation --corner tt`` on the extracted core: MN3 0.061 nA,
+MP3 0.025 nA). The stretch row ``deadzone_mismatch`` reads it over the 10 samples at tt: 3.4 to
+827 %, missed. At 100 uA MP3 carries about 25 pA, its level when off, and MN3 carries what
+balances it and the leakage into PG (0.0065 to 0.76 nA over the samples), so the rest current
+follows the calibrated N edge exponentially. The devices that set that edge are still sized for
+speed, not for matching (DR8); which mismatch contributes most was not run. The figure at the other
+corners is printed against the same tt value and is not a row.

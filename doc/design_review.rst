@@ -2,7 +2,7 @@ Design review
 =============
 
 Before any design work, three reviewers who had only the specification and the plan worked
-concrete cases through it by hand calculation, and two more cases were found later by reading
+concrete cases through it by calculation, and two more cases were found later by reading
 the plan against the specification. Each finding below is stated as its failing case,
 its severity, what the design does about it and the run of this project that covers it. A
 status of "open" means the covering run exists but the figure is not met yet, and the row
@@ -155,7 +155,7 @@ Review of the revision for the corners
 --------------------------------------
 
 The revision in ``doc/revision.rst`` was read, before it was built, by one reviewer who had
-only the specification and that text. The reviewer worked each case by hand and checked single
+only the specification and that text. The reviewer worked each case by calculation and checked single
 kit devices in ngspice. The findings below are the reviewer's failing cases; the fix column
 says what the design does about each.
 
@@ -221,7 +221,7 @@ Review of the near-target drive and the boosts
 The chosen near-target drive, the boost changes and the calibration checks (sections
 "Near-target drive", "Boosts" and "Calibration checks" of ``doc/revision.rst``) were read before
 they were built by one reviewer who had only the specification and that text. The reviewer
-worked by hand and with decks of single kit devices, and ran none of the project's benches.
+worked by calculation and with decks of single kit devices, and ran none of the project's benches.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ Review of the calibration range, the placement and the middle-load rows
 
 The sections "Calibration range", "Placement of the drawn core" and "Middle loads at every
 corner" of ``doc/revision.rst`` were read before they were built by one reviewer who had only
-the specification and that text. The reviewer worked by hand and ran nothing. Where the
+the specification and that text. The reviewer worked by calculation and ran nothing. Where the
 reviewer's figure is an estimate, the fix column says what the project's runs show.
 
 .. list-table::
@@ -357,7 +357,7 @@ Review of the load-following fade of the pull-down boost
 
 The section "Pull-down boost that fades with the load" of ``doc/revision.rst`` was read before
 it was built by one reviewer who had only the specification and that text. The reviewer
-worked by hand and ran nothing. Its second finding was confirmed by a run, and the change was
+worked by calculation and ran nothing. Its second finding was confirmed by a run, and the change was
 not built.
 
 .. list-table::
@@ -405,3 +405,76 @@ not built.
      - minor
      - Not built.
      - Stack current against load at every corner and crossing.
+
+Review after the corners and the first drawn core
+-------------------------------------------------
+
+These cases were found by reading the CI run of the second circuit (24 min 41 s on a clean
+clone) and its load-step waveforms, and by running ``load_step`` from the extraction at tt and
+ss_hot. Only DR63 is fixed by this revision; the others wait for the rate term, and the column
+on the right gives the run that shows each one today, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR60
+     - The loop acts only on VOUT's level, so PG and VOUT form two integrators with no zero
+       between them. The .ac gave 4.9 deg at ff_cold and 100 uA and 6.0 deg at tt and 20 mA,
+       the boosts relayed at 5 mA and ff_cold (196 mV, 33 ns) and limit_cycle read 0.87 mV
+       against 1 mV at ff_cold and 20 mA.
+     - blocker
+     - Open. A rate term (a capacitor from VOUT onto PG, and the rate in the level path's
+       trigger) is planned for the next revision. On the extracted core the relay now also
+       appears at 1 and 2 mA at ff_cold (86 ns period, 430 to 441 mV), limit_cycle reads
+       8.45 mV at ff_cold and 100 uA, and the .ac reads 16.3 deg at tt and 100 uA.
+     - ``stability`` and ``steady`` (``ripple_mid`` at 1, 2 and 5 mA, ``limit_cycle``) at
+       every corner; ``regulation`` at ff_cold.
+   * - DR61
+     - VOUT's lowest point comes 13 to 18 ns into the 100 ns edge, so the first 15 ns decide
+       rows 2 and 3. The boost comparators spend them crossing their offset and deciding, and
+       their drawn wiring adds 2 to 3 ns: 329 mV at tt and 385 mV at ss_hot on the extraction.
+     - blocker
+     - Open. The level path triggered by rate and level and drawn beside PG, with t0 and k
+       printed, is planned for the next revision. ``load_step`` does not print t0 and k yet.
+     - ``load_step`` at every corner: undershoot 300 to 385 mV (ss_hot worst), 179 mV from
+       1 mA and 223 mV from 5 mA at tt.
+   * - DR62
+     - The heavy-to-light pull-up was budgeted as 15 uA over the whole 100 ns ramp, while a
+       pass current that does not follow the falling load loses 10 pC (200 mV) 10 ns into the
+       edge. The built boost of about 14 uA gives 259 mV at ff_hot on the schematic and 291 mV
+       at tt on the extraction.
+     - serious
+     - Open, budgeted anew in the plan (t0 at most 6 ns, k at least 1.8).
+     - ``load_step`` (``overshoot_mv``, ``settle_down_us``) and ``overshoot_mid`` at every
+       corner: 177 to 386 mV (ff_hot worst), 365 mV on the return to 1 mA at ff_cold.
+   * - DR63
+     - The regulator's rows simulated the ring amplifier's schematic with a wire estimate
+       while the block was drawn, and the extraction misses more.
+     - serious
+     - Fixed. ``ringamp`` has its layout key in ``signoff/ldo.toml`` with ``cells/ringamp.sp``
+       as its schematic; the estimate (``cells/ringamp.wires``) and ``make wired`` are gone.
+       Every row that misses on the extraction stands in ``signoff/pending`` with its extracted
+       figure.
+     - ``signoff run signoff/ldo.toml``.
+   * - DR64
+     - At each wake-up VOUT peaks at 1.19 V at tt, 1.07 V at ss_hot and 1.32 V at both ff
+       corners, because the level path keeps pulling PG down while the soft-started pairs
+       wake.
+     - serious
+     - Open. The rate term is to oppose VOUT's rise and the level path to let go as VOUT turns.
+     - ``startup`` (``startup_peak``) at every corner: 0.899 to 1.317 V (ff_hot worst).
+   * - DR65
+     - The stability bench's small step and its .ac disagreed (66.7 against 6.0 deg at tt and
+       20 mA), and no operating point converged without the transient fallback at ss_cold and
+       at ff_cold and 20 mA.
+     - minor
+     - Open. The .ac at a converged calibrated rest state is the figure, and a gap to the
+       step is to be explained, not chosen. On the extracted core the bench refuses a step
+       that rings on (tt 20 mA, both ff_cold loads) and finds no operating point at ss_cold.
+     - ``stability`` at every corner: 16.3 deg (.ac) and 17.2 deg (step) at tt and 100 uA.

@@ -38,9 +38,9 @@ whose output stage rests in its dead zone, and a start-up calibration sets that 
 
 Every block is sized from the gm/ID and delay tables in sizing/tables, which `make tables` makes
 from ngspice sweeps at tt, ss_cold and ff_hot (sizing/gmid.py). The reason for each size sits
-beside the device. Every block carries junction areas and estimated wire loads from the kit's
-cparasitic and Rparasitic. The drawn ring amplifier keeps its estimate apart, in cells/ringamp.wires,
-because LVS would take those capacitors for ideal elements.
+beside the device. Every schematic block carries junction areas and estimated wire loads from
+the kit's cparasitic and Rparasitic. The drawn ring amplifier carries none in its schematic,
+because LVS would take those capacitors for ideal elements, and the rows simulate its extraction.
 
 The design notes (doc/design_notes.rst) keep the operating point at tt and every design failure
 met so far with its cause and fix. The design review (doc/design_review.rst) lists each failing
@@ -49,54 +49,63 @@ case found in the plan, its fix and the run that covers it.
 ## Results
 
 Every row of signoff/ldo.limits.toml and of the project's own rows in signoff/ldo.toml, with the
-worst figure over the row's corners from the CI run of commit 0c1dda6 (`.ci/run` on a clean clone
-with an empty HOME). Every analog figure comes from the schematic: the ring amplifier is drawn
-and passes DRC, LVS and extraction, but the LDO's rows simulate its schematic with estimated wire
-loads (build/cells/ringamp.sp, made by `make wired`), because on the extraction the load steps
-and the start-up peak miss at tt (doc/design_notes.rst, Extracted core). No figure comes from the model. A missed
-row stands in signoff/pending with its reason.
+worst figure over the row's corners from the CI run of commit CIREV (`.ci/run` on a clean clone
+with an empty HOME). Every analog figure comes from the extracted core: the ring amplifier is
+simulated from Magic's extraction of its layout, and the other blocks from their schematics with
+estimated wire loads. No figure comes from the model. A missed row stands in signoff/pending
+with its reason. Rows that the schematic with its wire estimate met in the CI run of 0c1dda6
+and the extraction misses are marked "missed (extracted)"; doc/design_notes.rst (Rows on the
+extracted core) gives both figures.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt | 0.882 to 0.918 V | 0.8955 V | tt, 20 mA | schematic | met |
-| function | 0.882 to 0.918 V | 0.8861 V | ss_hot | schematic | met |
-| vout_1ma | 0.882 to 0.918 V | 0.8871 V | ss_hot | schematic | met |
-| vout_1ma_mismatch | 0.882 to 0.918 V | 0.9078 V | tt, sample 8 of 10 | schematic | met |
-| undershoot | at most 300 mV | 334 mV | ss_hot | schematic | missed |
-| settle_rise | at most 2 us | 1.14 us | ss_cold | schematic | met |
-| overshoot | at most 200 mV | 259 mV | ff_hot | schematic | missed |
-| settle_fall | at most 2 us | 2.46 us | ss_hot | schematic | missed |
-| ground_current | at most 25 uA | 14.6 uA | tt, 100 uA | schematic | met |
-| enable_time | at most 10 us | 2.81 us | ss_cold | schematic | met |
-| line | at most 10 mV | 8.76 mV | ss_hot | schematic | met |
-| ripple | at most 10 mV | 2.14 mV | tt, 20 mA | schematic | met |
-| limit_cycle | at most 1 mV | 0.87 mV | ff_cold, 20 mA | schematic | met |
-| phase_margin | at least 45 deg | no operating point | ss_cold, ff_cold 20 mA (4.8 deg at ff_cold 100 uA) | schematic | missed |
-| bias_startup | at most 2 us | 1.40 us | ss_cold | schematic | met |
+| function_tt | 0.882 to 0.918 V | 0.8962 V | tt, 1 mA | extracted core | met |
+| function | 0.882 to 0.918 V | 1.039 V | ff_cold, 1 mA | extracted core | missed (extracted) |
+| vout_1ma | 0.882 to 0.918 V | 1.039 V | ff_cold | extracted core | missed (extracted) |
+| vout_1ma_mismatch | 0.882 to 0.918 V | 0.8913 V | tt, sample 6 of 10 | extracted core | met |
+| undershoot | at most 300 mV | 385 mV | ss_hot | extracted core | missed |
+| settle_rise | at most 2 us | 1.10 us | ss_cold | extracted core | met |
+| overshoot | at most 200 mV | 386 mV | ff_hot | extracted core | missed |
+| settle_fall | at most 2 us | 2.13 us | ss_hot | extracted core | missed |
+| ground_current | at most 25 uA | 14.6 uA | tt, 100 uA | extracted core | met |
+| enable_time | at most 10 us | no entry into the band | ff_cold (2.84 us at ss_cold) | extracted core | missed (extracted) |
+| line | at most 10 mV | 10.47 mV | ss_hot | extracted core | missed (extracted) |
+| ripple | at most 10 mV | 8.46 mV | ff_cold, 100 uA | extracted core | met |
+| limit_cycle | at most 1 mV | 8.45 mV | ff_cold, 100 uA | extracted core | missed (extracted) |
+| phase_margin | at least 45 deg | no figure | ss_cold, ff_cold, tt 20 mA (16.3 deg at tt 100 uA) | extracted core | missed |
+| bias_startup | at most 2 us | not settled | ff_cold (1.53 us at ss_cold) | extracted core | missed (extracted) |
 | model_undershoot | at most 15 % | no model yet | | model | missed |
 | logic_bench | 0 failures | 0 | RTL in Icarus | RTL | met |
 | logic_reset | 0 unknowns | 0 | RTL in Icarus | RTL | met |
 | flow_slack_slow | at least 0 ns | 0.38 ns | slow Liberty corner | routed logic | met |
 | flow_slack_fast | at least 0 ns | 0.15 ns | fast Liberty corner | routed logic | met |
 | flow_violations | 0 | 0 | detailed route | routed logic | met |
-| ground_current_stretch (stretch) | at most 12 uA | 14.6 uA | tt, 100 uA | schematic | missed |
-| deadzone_mismatch (stretch) | at most 15 % | not printed yet | | schematic | not measured |
-| overshoot_mid (own) | at most 200 mV | 181 mV | ss_hot, 20 to 1 mA | schematic | met |
-| settle_fall_mid (own) | at most 2 us | 3.46 us | ss_hot, 20 to 5 mA (0.46 us at tt) | schematic | missed |
-| ripple_mid (own) | at most 10 mV | 196 mV | ff_cold, 5 mA (5.16 mV at tt) | schematic | missed |
-| line_ramp (own) | at most 10 mV | 50.9 mV | ff_hot | schematic | missed |
-| startup_peak (own) | at most 0.95 V | 1.317 V | ff_cold | schematic | missed |
-| calibrated_code (own) | 1 to 62 | 16 to 44 | ff_hot and ss_cold | schematic | met |
-| calibrated_code_mismatch (own) | 1 to 62 | 14 to 24 | tt, 10 samples | schematic | met |
-| replica_settle (own) | at most 1 LSB | 0 LSB | every corner | schematic | met |
+| ground_current_stretch (stretch) | at most 12 uA | 14.6 uA | tt, 100 uA | extracted core | missed |
+| deadzone_mismatch (stretch) | at most 15 % | 827 % | tt, sample 1 of 10 | extracted core | missed |
+| ripple_mid (own) | at most 10 mV | 441 mV | ff_cold, 2 mA | extracted core | missed |
+| overshoot_mid (own) | at most 200 mV | 365 mV | ff_cold, 20 to 1 mA | extracted core | missed (extracted) |
+| settle_fall_mid (own) | at most 2 us | not settled | ff_cold, both returns (3.60 us at ss_hot) | extracted core | missed |
+| line_ramp (own) | at most 10 mV | 52.1 mV | ff_hot | extracted core | missed |
+| startup_peak (own) | at most 0.95 V | 1.317 V | ff_hot | extracted core | missed |
+| calibrated_code (own) | 1 to 62 | 16 to 44 | ff_hot and ss_cold | extracted core | met |
+| calibrated_code_mismatch (own) | 1 to 62 | 14 to 24 | tt, 10 samples | extracted core | met |
+| replica_settle (own) | at most 1 LSB | 1 LSB | ss_cold and ff_cold | extracted core | met |
 
-Locked rows met: 15 of 21. Own rows met: 4 of 8. The drawn ring amplifier (`signoff run
-signoff/ringamp.toml`) ends in SIGNOFF PASS: zero DRC errors, an LVS match of 56 devices,
-11,734 um2, 391 fF of extracted wiring, its rest-current row (8.4 to 11.7 uA) and its planted
-layout fault caught by LVS. scripts/kitrules.py
-finds no LU.b or wide-line spacing violation on it (worst LU.b distance 4.9 um). Planted faults in
-place: the SAR strobe edge (logic), the bias power-down polarity (circuit) and a skipped drain via
-(layout).
+Locked rows met: 10 of 21. Own rows met: 3 of 8. The rows not met are function, vout_1ma,
+undershoot, overshoot, settle_fall, enable_time, line, limit_cycle, phase_margin, bias_startup
+and model_undershoot, and the own rows ripple_mid, overshoot_mid, settle_fall_mid, line_ramp and
+startup_peak. Most of the new misses come from the two boosts answering each other at ff_cold
+and 1 mA (86 ns period), which the schematic with its estimate showed only at 5 mA.
+deadzone_mismatch reads the rest current of MN3 and MP3 at 100 uA against its tt value
+without mismatch (doc/design_notes.rst, Rest current of the output devices).
+
+The drawn ring amplifier (`signoff run signoff/ringamp.toml`) ends in SIGNOFF PASS: zero DRC
+errors, an LVS match of 56 devices, 11,734 um2, 391 fF of extracted wiring, its rest-current
+row (8.4 to 11.7 uA) and its planted layout fault caught by LVS. scripts/kitrules.py finds no
+LU.b or wide-line spacing violation on it (worst LU.b distance 4.9 um). Planted faults in place:
+the SAR strobe edge (logic), the bias power-down polarity (circuit) and a skipped drain via
+(layout). The bias fault is aimed at enable_time, which misses at ff_cold without it, and at
+function_tt, which catches it.
 
 ## Set-up
 
@@ -111,6 +120,7 @@ and Python 3.11 with NumPy and pytest, which .ci/run installs from PyPI.
 ```
 make          # builds the SAR co-simulation library and runs the regulation bench at tt
 make layout   # draws the ring amplifier into build/layout/ringamp.gds
+make probes   # extracted names of the core's probed devices, build/probes/ringamp.sp
 make test     # the project's own tests, then signoff run on signoff/ringamp.toml and signoff/ldo.toml
 ```
 
@@ -121,11 +131,14 @@ benches at the crossing corners of crossings/ldo_crossings.toml; its one run is 
 
 ## Run times
 
-The CI run of commit 0c1dda6 on 8 cores took 26 min 0 s in all (`.ci/run`, clean clone in a
-folder with capitals in its path, empty HOME), of which the LDO's spec check took 1322 s, its
-faults 166 s, the ring amplifier's configuration about 20 s and the tests 48 s. The longest
-single run is the 5 mA hold at ff_cold in `steady` (about 10 minutes), where the boosts answer
-each other. Per-bench times were not measured otherwise.
+The CI run of commit CIREV on 8 cores took CITIME in all (`.ci/run`, clean clone in a folder with
+capitals in its path, empty HOME), of which the LDO's spec check took CISPEC, its faults
+CIFAULTS, the ring amplifier's configuration about 20 s and the tests about 35 s. The spec check
+took 1322 s in the CI run of 0c1dda6 on the schematic with its wire estimate; no run was
+shortened for the extraction. The longest single runs are the ff_cold holds of `steady`
+at 5, 2 and 1 mA (about 320, 245 and 230 s), where the boosts answer each other, then
+`replica_settle` at ff_cold (about 185 s). Those times come from the run folders of a
+`signoff run signoff/ldo.toml` on the same tree; other per-bench times were not measured.
 
 ## Layout
 
@@ -133,7 +146,9 @@ The ring amplifier is drawn by layout/ringamp.py with gdstk around the kit's own
 script reads the devices, sizes and nets from the subcircuit in cells/ringamp.sp, so the layout
 follows the schematic, and places the stage-1 pair and mirror in common centroid with dummies.
 Every terminal drops to its net's track in the channel under its row. `make layout` writes
-build/layout/ringamp.gds and `make layout-png` redraws doc/ringamp_layout.png. The replica's
-devices are a separate, undrawn block, so they are not beside the ones they copy.
+build/layout/ringamp.gds and `make layout-png` redraws doc/ringamp_layout.png. Magic numbers
+the devices of the flat extraction, so `make probes` finds the extracted names of the devices
+that the benches probe (scripts/devnames.py). The replica's devices are a separate, undrawn
+block, so they are not beside the ones they copy.
 
 ![ring amplifier layout](doc/ringamp_layout.png)
