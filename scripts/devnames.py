@@ -54,7 +54,7 @@ def subckt_lines(text, cell):
 
 
 def mos_devices(lines):
-    """name -> (model, drain, gate, source, bulk, w, l, ng) for every four-terminal MOS line."""
+    """name -> (model, drain, gate, source, bulk, w, l) for every four-terminal MOS line."""
     devices = {}
     for line in lines:
         words = line.split()
@@ -70,7 +70,7 @@ def mos_devices(lines):
             raise DevnamesError(f"device {name} appears twice")
         drain, gate, source, bulk = (node.lower() for node in plain[1:5])
         devices[name] = (plain[5].lower(), drain, gate, source, bulk, number(values["w"]),
-                         number(values["l"]), int(number(values.get("ng", "1"))))
+                         number(values["l"]))
     return devices
 
 
@@ -81,8 +81,8 @@ def same_size(a, b):
 def extracted_name(device, extracted):
     """The one extracted device that is DEVICE: same model, gate, bulk, length and total width,
     with drain and source in either order. A device drawn in several pieces can't be probed as one."""
-    model, drain, gate, source, bulk, width, length, _ = device
-    pieces = [name for name, (m, d, g, s, b, w, l, _) in extracted.items()
+    model, drain, gate, source, bulk, width, length = device
+    pieces = [name for name, (m, d, g, s, b, w, l) in extracted.items()
               if m == model and g == gate and b == bulk and same_size(l, length)
               and {d, s} == {drain, source}]
     if not pieces:
