@@ -49,7 +49,7 @@ case found in the plan, its fix and the run that covers it.
 ## Results
 
 Every row of signoff/ldo.limits.toml and of the project's own rows in signoff/ldo.toml, with the
-worst figure over the row's corners from the CI run of commit CIREV (`.ci/run` on a clean clone
+worst figure over the row's corners from the CI run of commit 6987b03 (`.ci/run` on a clean clone
 with an empty HOME). Every analog figure comes from the extracted core: the ring amplifier is
 simulated from Magic's extraction of its layout, and the other blocks from their schematics with
 estimated wire loads. No figure comes from the model. A missed row stands in signoff/pending
@@ -57,39 +57,39 @@ with its reason. Rows that the schematic with its wire estimate met in the CI ru
 and the extraction misses are marked "missed (extracted)"; doc/design_notes.rst (Rows on the
 extracted core) gives both figures.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_tt | 0.882 to 0.918 V | 0.8962 V | tt, 1 mA | extracted core | met |
-| function | 0.882 to 0.918 V | 1.039 V | ff_cold, 1 mA | extracted core | missed (extracted) |
-| vout_1ma | 0.882 to 0.918 V | 1.039 V | ff_cold | extracted core | missed (extracted) |
-| vout_1ma_mismatch | 0.882 to 0.918 V | 0.8913 V | tt, sample 6 of 10 | extracted core | met |
-| undershoot | at most 300 mV | 385 mV | ss_hot | extracted core | missed |
-| settle_rise | at most 2 us | 1.10 us | ss_cold | extracted core | met |
-| overshoot | at most 200 mV | 386 mV | ff_hot | extracted core | missed |
-| settle_fall | at most 2 us | 2.13 us | ss_hot | extracted core | missed |
-| ground_current | at most 25 uA | 14.6 uA | tt, 100 uA | extracted core | met |
-| enable_time | at most 10 us | no entry into the band | ff_cold (2.84 us at ss_cold) | extracted core | missed (extracted) |
-| line | at most 10 mV | 10.47 mV | ss_hot | extracted core | missed (extracted) |
-| ripple | at most 10 mV | 8.46 mV | ff_cold, 100 uA | extracted core | met |
-| limit_cycle | at most 1 mV | 8.45 mV | ff_cold, 100 uA | extracted core | missed (extracted) |
-| phase_margin | at least 45 deg | no figure | ss_cold, ff_cold, tt 20 mA (16.3 deg at tt 100 uA) | extracted core | missed |
-| bias_startup | at most 2 us | not settled | ff_cold (1.53 us at ss_cold) | extracted core | missed (extracted) |
-| model_undershoot | at most 15 % | no model yet | | model | missed |
-| logic_bench | 0 failures | 0 | RTL in Icarus | RTL | met |
-| logic_reset | 0 unknowns | 0 | RTL in Icarus | RTL | met |
-| flow_slack_slow | at least 0 ns | 0.38 ns | slow Liberty corner | routed logic | met |
-| flow_slack_fast | at least 0 ns | 0.15 ns | fast Liberty corner | routed logic | met |
-| flow_violations | 0 | 0 | detailed route | routed logic | met |
-| ground_current_stretch (stretch) | at most 12 uA | 14.6 uA | tt, 100 uA | extracted core | missed |
-| deadzone_mismatch (stretch) | at most 15 % | 827 % | tt, sample 1 of 10 | extracted core | missed |
-| ripple_mid (own) | at most 10 mV | 441 mV | ff_cold, 2 mA | extracted core | missed |
-| overshoot_mid (own) | at most 200 mV | 365 mV | ff_cold, 20 to 1 mA | extracted core | missed (extracted) |
-| settle_fall_mid (own) | at most 2 us | not settled | ff_cold, both returns (3.60 us at ss_hot) | extracted core | missed |
-| line_ramp (own) | at most 10 mV | 52.1 mV | ff_hot | extracted core | missed |
-| startup_peak (own) | at most 0.95 V | 1.317 V | ff_hot | extracted core | missed |
-| calibrated_code (own) | 1 to 62 | 16 to 44 | ff_hot and ss_cold | extracted core | met |
-| calibrated_code_mismatch (own) | 1 to 62 | 14 to 24 | tt, 10 samples | extracted core | met |
-| replica_settle (own) | at most 1 LSB | 1 LSB | ss_cold and ff_cold | extracted core | met |
+| Row | Limit | Worst | Where | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 0.882 to 0.918 V | 0.8962 V | tt, 1 mA | regulation | extracted core | met |
+| function | 0.882 to 0.918 V | 1.039 V | ff_cold, 1 mA | regulation | extracted core | missed (extracted) |
+| vout_1ma | 0.882 to 0.918 V | 1.039 V | ff_cold | regulation | extracted core | missed (extracted) |
+| vout_1ma_mismatch | 0.882 to 0.918 V | 0.8913 V | tt, sample 6 of 10 | regulation | extracted core | met |
+| undershoot | at most 300 mV | 385 mV | ss_hot | load_step | extracted core | missed |
+| settle_rise | at most 2 us | 1.10 us | ss_cold | load_step | extracted core | met |
+| overshoot | at most 200 mV | 386 mV | ff_hot | load_step | extracted core | missed |
+| settle_fall | at most 2 us | 2.13 us | ss_hot | load_step | extracted core | missed |
+| ground_current | at most 25 uA | 14.6 uA | tt, 100 uA | steady | extracted core | met |
+| enable_time | at most 10 us | no entry into the band | ff_cold (2.84 us at ss_cold) | startup | extracted core | missed (extracted) |
+| line | at most 10 mV | 10.47 mV | ss_hot | line | extracted core | missed (extracted) |
+| ripple | at most 10 mV | 8.46 mV | ff_cold, 100 uA | steady | extracted core | met |
+| limit_cycle | at most 1 mV | 8.45 mV | ff_cold, 100 uA | steady | extracted core | missed (extracted) |
+| phase_margin | at least 45 deg | no figure | ss_cold, ff_cold, tt 20 mA (16.3 deg at tt 100 uA) | stability | extracted core | missed |
+| bias_startup | at most 2 us | not settled | ff_cold (1.53 us at ss_cold) | startup | extracted core | missed (extracted) |
+| model_undershoot | at most 15 % | no model yet |  | model (not built) | model | missed |
+| logic_bench | 0 failures | 0 | RTL in Icarus | logic | RTL | met |
+| logic_reset | 0 unknowns | 0 | RTL in Icarus | logic | RTL | met |
+| flow_slack_slow | at least 0 ns | 0.38 ns | slow Liberty corner | flow | routed logic | met |
+| flow_slack_fast | at least 0 ns | 0.15 ns | fast Liberty corner | flow | routed logic | met |
+| flow_violations | 0 | 0 | detailed route | flow | routed logic | met |
+| ground_current_stretch (stretch) | at most 12 uA | 14.6 uA | tt, 100 uA | steady | extracted core | missed |
+| deadzone_mismatch (stretch) | at most 15 % | 827 % | tt, sample 1 of 10 | regulation | extracted core | missed |
+| ripple_mid (own) | at most 10 mV | 441 mV | ff_cold, 2 mA | steady | extracted core | missed |
+| overshoot_mid (own) | at most 200 mV | 365 mV | ff_cold, 20 to 1 mA | load_step | extracted core | missed (extracted) |
+| settle_fall_mid (own) | at most 2 us | not settled | ff_cold, both returns (3.60 us at ss_hot) | load_step | extracted core | missed |
+| line_ramp (own) | at most 10 mV | 52.1 mV | ff_hot | line_ramp | extracted core | missed |
+| startup_peak (own) | at most 0.95 V | 1.317 V | ff_hot | startup | extracted core | missed |
+| calibrated_code (own) | 1 to 62 | 16 to 44 | ff_hot and ss_cold | regulation | extracted core | met |
+| calibrated_code_mismatch (own) | 1 to 62 | 14 to 24 | tt, 10 samples | regulation | extracted core | met |
+| replica_settle (own) | at most 1 LSB | 1 LSB | ss_cold and ff_cold | replica_settle | extracted core | met |
 
 Locked rows met: 10 of 21. Own rows met: 3 of 8. The rows not met are function, vout_1ma,
 undershoot, overshoot, settle_fall, enable_time, line, limit_cycle, phase_margin, bias_startup
@@ -131,14 +131,13 @@ benches at the crossing corners of crossings/ldo_crossings.toml; its one run is 
 
 ## Run times
 
-The CI run of commit CIREV on 8 cores took CITIME in all (`.ci/run`, clean clone in a folder with
-capitals in its path, empty HOME), of which the LDO's spec check took CISPEC, its faults
-CIFAULTS, the ring amplifier's configuration about 20 s and the tests about 35 s. The spec check
-took 1322 s in the CI run of 0c1dda6 on the schematic with its wire estimate; no run was
-shortened for the extraction. The longest single runs are the ff_cold holds of `steady`
-at 5, 2 and 1 mA (about 320, 245 and 230 s), where the boosts answer each other, then
-`replica_settle` at ff_cold (about 185 s). Those times come from the run folders of a
-`signoff run signoff/ldo.toml` on the same tree; other per-bench times were not measured.
+The CI run of commit 6987b03 on 8 cores took 26 min 21 s in all (`.ci/run`, clean clone in a folder
+with capitals in its path, empty HOME), of which the LDO's spec check took 1351 s, its faults 173 s,
+the ring amplifier's configuration about 20 s and the tests about 35 s. The spec check took 1322 s
+in the CI run of 0c1dda6 on the schematic with its wire estimate; no run was shortened for the
+extraction. The longest single runs are the ff_cold holds of `steady` at 5, 2 and 1 mA (about 325,
+253 and 236 s), where the boosts answer each other, then `replica_settle` at ff_cold (about 203 s),
+read from the timestamps of the run folders of that CI run.
 
 ## Layout
 
