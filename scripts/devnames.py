@@ -5,12 +5,11 @@ drawn core takes the name from here.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 
 class DevnamesError(Exception):
@@ -18,11 +17,10 @@ class DevnamesError(Exception):
 
 
 def number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise DevnamesError(f"'{text}' is not a number")
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return measure.spice_number(text)
+    except argparse.ArgumentTypeError:
+        raise DevnamesError(f"'{text}' is not a number") from None
 
 
 def subckt_lines(text, cell):
