@@ -1,7 +1,7 @@
 PYTHON ?= python3
 COSIM_DIR := build/dzcal
 
-all: cosim layout probes
+all: cosim model layout probes
 	signoff sim signoff/ldo.toml regulation --corner tt
 
 # LOGIC CO-SIMULATION
@@ -17,6 +17,13 @@ $(COSIM_DIR)/dzcal_cosim.so: rtl/dzcal.sv rtl/dzcal_cosim.sv
 # which breaks a checkout whose path holds capitals.
 $(COSIM_DIR)/dzcal_cosim.inc: $(COSIM_DIR)/dzcal_cosim.so
 	printf '.model calctl_sar d_cosim simulation="%s" delay=200p\n' "$(abspath $<)" > $@
+
+# MODEL
+model: build/models/ldo.osdi
+
+build/models/ldo.osdi: models/ldo.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # LAYOUT
 layout: build/layout/ringamp.gds
@@ -65,8 +72,15 @@ crossings: cosim layout probes
 	  grep -h "^row\|^$$bench " build/crossings/$${tag}_$$corner.log; \
 	done; done
 
+# DATASHEET
+# The rows table, the curves and the README's table from the last signoff run of the LDO.
+DATASHEET_RUN ?= $(error name the run, for example DATASHEET_RUN="CI run of commit 1234abc")
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/ldo --run "$(DATASHEET_RUN)" --readme README.md
+
 # TESTS
-test: cosim layout probes
+test: cosim model layout probes
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ringamp.toml
 	signoff run signoff/ldo.toml
@@ -74,4 +88,4 @@ test: cosim layout probes
 clean:
 	rm -rf build
 
-.PHONY: all cosim layout probes layout-png tables calsweep crossings test clean
+.PHONY: all cosim model layout probes layout-png tables calsweep crossings datasheet test clean

@@ -564,8 +564,9 @@ X16), so a bench cannot probe them by their schematic names. ``make probes`` run
 extract`` on the drawn core and ``scripts/devnames.py``, which finds each probed device by its
 nets, model, length and width and writes ``build/probes/ringamp.sp``. The ``line`` and
 ``regulation`` decks include it and probe ``{$dev_xm3n}`` and ``{$dev_xm3p}``. A device drawn
-in several pieces is refused, so only single devices can be probed this way, and a run with
-``--schematic`` finds no such device.
+in several pieces is refused for the include, so only single devices can be probed this way, and
+a run with ``--schematic`` finds no such device. The ``model`` bench asks devnames for every piece
+of a device (the stage-1 tail is drawn as eight) and sums their currents.
 
 Rest current of the output devices
 ----------------------------------
@@ -579,3 +580,33 @@ balances it and the leakage into PG (0.0065 to 0.76 nA over the samples), so the
 follows the calibrated N edge exponentially. The devices that set that edge are still sized for
 speed, not for matching (DR8); which mismatch contributes most was not run. The figure at the other
 corners is printed against the same tt value and is not a row.
+
+Behavioural model
+-----------------
+
+The model and the runs that give its parameters are described in doc/model.rst. Each note gives
+what was seen while fitting it, the cause and the fix. The figures come from ``signoff sim
+signoff/ldo.toml model`` and from the bench's decks run again in their folders.
+
+- **Near-target plateau taken from the boost's tail.** At ff_hot the model rested at 0.997 V and
+  its undershoot read 50 % above the transistors'. The plateau of the near-target drive was the
+  peak of the pull current above the boost trip, which the boost's tail still lifted to 40 nA
+  against a plateau of 21 nA, so the dead-zone edge and its width came out wrong. The plateau is
+  now the upper quartile of the span between the trip and VREF (4.2 % at ff_hot).
+- **Boost that faded too slowly.** A lag on the sense current itself needed 330 ns to match the
+  boost's fade, which the transistors complete in about 50 ns, and its linear law could not
+  reach the 0.5 uA floor at ff_cold (the fit failed there). The fade is now a power law of the
+  sense current with a floor, and the lag acts on the log of that current, as the fade gate
+  follows the sense copy's VSG through its RC (37 ns at tt).
+- **Relay of the model at light load.** With one lag for both directions, a comparator let go as
+  slowly as it decided (40 ns at tt), and from every node at 0 V the model relayed between 0.82
+  and 1.19 V at tt and 100 uA, which the transistors never do there. Each comparator now has a
+  release time fitted on the return of VOUT (3 to 6 ns for the pull-down boost over the corners), and the same
+  start settles at tt. At ff_cold the model still relays from that start (0.84 to 1.12 V), as the
+  extracted core relays at ff_cold at 1 mA.
+- **Sense ratio hidden at heavy load.** The first bench read the sense ratio at the 20 mA gate
+  level, and the planted slip, then a single sense finger of 40 um, still read 307 at tt. At
+  that level its drain, the VDAMP diode, rose to 1.06 V, so the copy was out of saturation, and
+  the single 40 um finger carried less than the 4 um device at the same gate voltage (0.59
+  against 6.9 uA at PG = 0.76 V). The ratio is now read at the 1 mA gate level, and the slip is
+  drawn as four fingers of 10 um, the pass device's own finger.

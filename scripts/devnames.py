@@ -76,9 +76,9 @@ def same_size(a, b):
     return abs(a - b) <= 1e-3 * max(abs(a), abs(b))
 
 
-def extracted_name(device, extracted):
-    """The one extracted device that is DEVICE: same model, gate, bulk, length and total width,
-    with drain and source in either order. A device drawn in several pieces can't be probed as one."""
+def extracted_pieces(device, extracted):
+    """The extracted devices that together are DEVICE: same model, gate, bulk and length, drain
+    and source in either order, and the same total width."""
     model, drain, gate, source, bulk, width, length = device
     pieces = [name for name, (m, d, g, s, b, w, l) in extracted.items()
               if m == model and g == gate and b == bulk and same_size(l, length)
@@ -89,12 +89,19 @@ def extracted_name(device, extracted):
     if not same_size(total, width):
         raise DevnamesError(f"extracted devices on its nets are {total * 1e6:g} um wide in all, "
                             f"not {width * 1e6:g} um")
+    return sorted(pieces)
+
+
+def extracted_name(device, extracted):
+    """The one extracted device that is DEVICE. A device drawn in several pieces can't be probed as one."""
+    pieces = extracted_pieces(device, extracted)
     if len(pieces) != 1:
-        raise DevnamesError(f"drawn as {len(pieces)} devices ({' '.join(sorted(pieces))})")
+        raise DevnamesError(f"drawn as {len(pieces)} devices ({' '.join(pieces)})")
     return pieces[0]
 
 
-def names(schematic_text, extracted_text, cell, wanted):
+def names(schematic_text, extracted_text, cell, wanted, whole=True):
+    """Extracted name of each wanted device, or with whole=False the list of its pieces."""
     schematic = mos_devices(subckt_lines(schematic_text, cell))
     extracted = mos_devices(subckt_lines(extracted_text, cell))
     found = {}
@@ -103,7 +110,7 @@ def names(schematic_text, extracted_text, cell, wanted):
         if key not in schematic:
             raise DevnamesError(f"{name}: not a MOS device of {cell} in the schematic")
         try:
-            found[key] = extracted_name(schematic[key], extracted)
+            found[key] = (extracted_name if whole else extracted_pieces)(schematic[key], extracted)
         except DevnamesError as error:
             raise DevnamesError(f"{name}: {error}") from None
     return found

@@ -57,6 +57,7 @@ with its reason. Rows that the schematic with its wire estimate met in the CI ru
 and the extraction misses are marked "missed (extracted)"; doc/design_notes.rst (Rows on the
 extracted core) gives both figures.
 
+<!-- results table: written by scripts/datasheet.py -->
 | Row | Limit | Worst | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0.882 to 0.918 V | 0.8962 V | tt, 1 mA | regulation | extracted core | met |
@@ -90,6 +91,7 @@ extracted core) gives both figures.
 | calibrated_code (own) | 1 to 62 | 16 to 44 | ff_hot and ss_cold | regulation | extracted core | met |
 | calibrated_code_mismatch (own) | 1 to 62 | 14 to 24 | tt, 10 samples | regulation | extracted core | met |
 | replica_settle (own) | at most 1 LSB | 1 LSB | ss_cold and ff_cold | replica_settle | extracted core | met |
+<!-- end of results table -->
 
 Locked rows met: 10 of 21. Own rows met: 3 of 8. The rows not met are function, vout_1ma,
 undershoot, overshoot, settle_fall, enable_time, line, limit_cycle, phase_margin, bias_startup
