@@ -72,6 +72,12 @@ crossings: cosim layout probes
 	  grep -h "^row\|^$$bench " build/crossings/$${tag}_$$corner.log; \
 	done; done
 
+# PACKET BURSTS
+# Seeded packet-burst load profiles on the Verilog-A model at every corner, after the model bench.
+# Too long for CI; it rewrites doc/bursts.rst and doc/bursts.png, failures too.
+bursts: cosim model layout probes
+	$(PYTHON) scripts/bursts.py
+
 # DATASHEET
 # The rows table, the curves and the README's table from the last signoff run of the LDO.
 DATASHEET_RUN ?= $(error name the run, for example DATASHEET_RUN="CI run of commit 1234abc")
@@ -88,4 +94,4 @@ test: cosim model layout probes
 clean:
 	rm -rf build
 
-.PHONY: all cosim model layout probes layout-png tables calsweep crossings datasheet test clean
+.PHONY: all cosim model layout probes layout-png tables calsweep crossings bursts datasheet test clean
