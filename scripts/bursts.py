@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import hashlib
 import math
 import os
 import shutil
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import model  # noqa: E402
+import doctools  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -346,30 +346,11 @@ def run_corner(corner, out):
 
 def source_state():
     """Commit, uncommitted changes to the simulated sources and a digest of them."""
-    digest = hashlib.sha256()
     files = []
     for source in SOURCES:
         path = ROOT / source
         files += sorted(path.glob("*.sp")) if path.is_dir() else [path]
-    for path in files + [OSDI]:
-        digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes())
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.splitlines()
-        changed = sorted(line[3:] for line in status if line.strip())
-    except (OSError, subprocess.CalledProcessError):
-        commit, changed = "unknown", []
-    return commit, changed, digest.hexdigest()[:12]
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
+    return doctools.source_state(ROOT, files + [OSDI], SOURCES)
 
 
 def minutes(seconds):
@@ -384,7 +365,7 @@ def profile_summary():
         count = sum(1 for _, before, _ in found if before == LISTEN)
         from_middle = sum(1 for _, before, after in found if before in MIDDLE and after == HEAVY)
         rows.append([str(seed), str(count), str(rising), str(len(found) - rising), str(from_middle)])
-    return table(["Seed", "Bursts", "Rising edges", "Falling edges", "Middle load to 20 mA"], rows)
+    return doctools.table(["Seed", "Bursts", "Rising edges", "Falling edges", "Middle load to 20 mA"], rows)
 
 
 def figure_text(value, scale, digits):
@@ -468,7 +449,7 @@ def report(corners, check, state, command, seconds, figure):
               "card, and that card is used.", ""]
     rows = [[corner.name, "failed" if corner.error else "finished", f"{corner.seconds:.0f}",
              figure_text(corner.step_error_pct, 1, 2), ", ".join(corner.missed) or "none"] for corner in corners]
-    lines += table(["Corner", "Model bench", "Time (s)", "Step undershoot error (%)", "Rows missed"], rows) + [""]
+    lines += doctools.table(["Corner", "Model bench", "Time (s)", "Step undershoot error (%)", "Rows missed"], rows) + [""]
 
     lines += ["Results", "~~~~~~~", "",
               f"Figures from the model, ``{command}``, {provenance}.", ""]
@@ -482,7 +463,7 @@ def report(corners, check, state, command, seconds, figure):
                          figure_text(run.overshoot, 1e3, 1), figure_text(run.out_of_band, 1e6, 2),
                          figure_text(run.ripple, 1e3, 1), "failed" if run.error else "finished",
                          f"{run.seconds:.0f}"])
-    lines += table(["Corner", "Seed", "Worst undershoot (mV)", "Worst overshoot (mV)", "Out of band (us)",
+    lines += doctools.table(["Corner", "Seed", "Worst undershoot (mV)", "Worst overshoot (mV)", "Out of band (us)",
                     "Final ripple (mV)", "Run", "Time (s)"], rows) + [""]
 
     failures = [f"- {corner.name}: the model bench failed: {corner.error}" for corner in corners if corner.error]
@@ -514,7 +495,7 @@ def report(corners, check, state, command, seconds, figure):
         rows = [[f"{run.max_step * 1e9:g}", figure_text(run.undershoot, 1e3, 2), figure_text(run.overshoot, 1e3, 2),
                  figure_text(run.out_of_band, 1e6, 2), figure_text(run.ripple, 1e3, 1),
                  "failed" if run.error else "finished"] for run in (coarse, base, halved)]
-        lines += table(["Maximum step (ns)", "Worst undershoot (mV)", "Worst overshoot (mV)", "Out of band (us)",
+        lines += doctools.table(["Maximum step (ns)", "Worst undershoot (mV)", "Worst overshoot (mV)", "Out of band (us)",
                         "Final ripple (mV)", "Run"], rows) + [""]
         if halved.error:
             lines += [f"The run at half the step failed ({halved.error}), so the check fails.", ""]

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import hashlib
 import math
 import os
 import re
@@ -17,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import doctools  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -482,28 +482,9 @@ def corner_passed(outcome):
 
 def schematic_state():
     """Commit, uncommitted changes and a digest of the simulated sources."""
-    digest = hashlib.sha256()
     sources = sorted(list((ROOT / "cells").glob("*.sp")) + list((ROOT / "rtl").glob("*.sv"))
                      + [BENCHES / "fixture.sp"] + sorted(BENCHES.glob("calsweep_*.sp")))
-    for path in sources:
-        digest.update(path.relative_to(ROOT).as_posix().encode() + b"\0" + path.read_bytes())
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "rtl", "benches"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.split("\n")
-        changed = sorted(line[3:] for line in changed if line.strip())
-    except (OSError, subprocess.CalledProcessError):
-        commit, changed = "unknown", []
-    return commit, changed, digest.hexdigest()[:12]
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
+    return doctools.source_state(ROOT, sources, ["cells", "rtl", "benches"])
 
 
 def answer_text(answer):
@@ -535,7 +516,7 @@ def corner_section(outcome):
             "n/a" if math.isnan(row.error) else f"{row.error:+.2f}",
             "pass" if row.passed else "FAIL",
         ])
-    lines += table(["Target (LSB)", "Test current (nA)", "Static answer (LSB)", "SAR code", "Error (LSB)",
+    lines += doctools.table(["Target (LSB)", "Test current (nA)", "Static answer (LSB)", "SAR code", "Error (LSB)",
                     "Result"], body)
     lines.append("")
     for title, key in (("Failures", "failures"), ("Remarks", "remarks")):
@@ -553,7 +534,7 @@ def corner_section(outcome):
     else:
         body = [[load, f"{result['mean']:.4f}", f"{result['low']:.4f} to {result['high']:.4f}",
                  "yes" if result["regulates"] else "no"] for load, result in outcome["regulation"].items()]
-        lines += table(["Load", "VOUT mean (V)", "VOUT range (V)", "Regulates"], body)
+        lines += doctools.table(["Load", "VOUT mean (V)", "VOUT range (V)", "Regulates"], body)
     lines.append("")
 
     lines.append("Base sweep, no test current:")
@@ -567,7 +548,7 @@ def corner_section(outcome):
         body.append([str(code), f"{point['difference'] * 1e9:.3f}", f"{point['drift'] * 1e9:.3f}",
                      f"{point['ripple'] * 1e9:.3f}",
                      f"{point['offset'] * 1e3:+.1f}", f"{point['below']:.2f}", f"{point['vout_pp'] * 1e3:.1f}"])
-    lines += table(["Code", "Net current (nA)", "Drift (nA)", "Ripple (nA)", "Y - VREF (mV)", "Time below",
+    lines += doctools.table(["Code", "Net current (nA)", "Drift (nA)", "Ripple (nA)", "Y - VREF (mV)", "Time below",
                     "VOUT pp (mV)"], body)
     failed = [(code, point) for code, point in outcome["base"].items() if isinstance(point, str)]
     if failed:

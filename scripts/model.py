@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import devnames  # noqa: E402
 import measure  # noqa: E402
+import stability  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VREF = 0.9
@@ -22,8 +23,7 @@ EDGE = 100e-9
 STEP_AT = 10e-6             # light-to-heavy edge of the transistor run, as in load_step
 STEP_END = 10.6e-6
 CODE_AT = 9.9e-6
-CODE_NETS = ("b5n", "b4n", "b3n", "b2n", "b1n", "b0n")   # MSB first, active low
-LOGIC_BAND = 0.2
+CODE_NETS = stability.CODE_NETS
 PROBED = ("xm1t", "xmsense", "xmfloor")                  # tail, sense copy, sense floor
 RUN_MINUTES = 20
 
@@ -99,8 +99,7 @@ def complex_value(path, wanted):
 # DECKS
 
 def preamble(title, header, netlist):
-    return [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/benches/fixture.sp"',
-            f'.include "{ROOT}/cells/ldo.sp"', ""]
+    return [title, *stability.includes(header, netlist), ""]
 
 
 def pwl(points):
@@ -110,19 +109,7 @@ def pwl(points):
 def step_deck(header, netlist):
     return "\n".join([
         *preamble("model bench: transistors, 100 uA to 20 mA in 100 ns after calibration", header, netlist),
-        "* SUPPLY AND INPUTS",
-        "vsupply vdd 0 pwl(0 0 200n {vdd})",
-        "ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})",
-        "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)",
-        f"vref vref_src 0 {VREF}",
-        "xren en_src en 0 r1k",
-        "xrclk clk_src clk 0 r1k",
-        "xrref vref_src vref 0 r10k",
-        "",
-        "* DUT",
-        "xdut vdd 0 en clk vref vout ready ldo",
-        "xcout vout 0 cout",
-        "",
+        *stability.regulator_lines(),
         "* LOAD",
         *load_lines(),
         "",
@@ -307,22 +294,15 @@ def model_deck(header, card, start, load, end, record_from, max_step, table, tit
 
 # FITS
 
-def logic_level(name, volts, vdd):
-    if volts >= (1 - LOGIC_BAND) * vdd:
-        return 1
-    if volts <= LOGIC_BAND * vdd:
-        return 0
-    raise ModelError(f"{name} is at {volts:.3g} V, neither low nor high at VDD = {vdd:g} V")
-
-
 def calibrated_code(time, bits, ready, vdd):
     """The code held at CODE_AT, from the active-low bits, MSB first; READY must be high."""
-    if logic_level("READY", float(np.interp(CODE_AT, time, ready)), vdd) != 1:
-        raise ModelError(f"READY is low at {CODE_AT * 1e6:g} us")
-    code = 0
-    for net, values in zip(CODE_NETS, bits):
-        code = 2 * code + 1 - logic_level(net, float(np.interp(CODE_AT, time, values)), vdd)
-    return code
+    at = {net: float(np.interp(CODE_AT, time, values)) for net, values in zip(CODE_NETS, bits)}
+    try:
+        if stability.logic_level("READY", float(np.interp(CODE_AT, time, ready)), vdd) != 1:
+            raise ModelError(f"READY is low at {CODE_AT * 1e6:g} us")
+        return stability.read_code(at, vdd)
+    except stability.StabilityError as error:
+        raise ModelError(str(error))
 
 
 def undershoot(time, vout, edge):
@@ -493,10 +473,10 @@ def settle_tau(time, values, start, end):
 # BENCH
 
 def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"${name} is not set")
-    return value
+    try:
+        return stability.environment_value(name)
+    except stability.StabilityError as error:
+        raise ModelError(str(error))
 
 
 def extract(work, header, netlist, environment, vdd, code, ut):

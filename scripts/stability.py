@@ -284,24 +284,30 @@ def includes(header, netlist):
             f'.include "{ROOT}/cells/ldo.sp"']
 
 
+def regulator_lines():
+    """Supply, EN, CLK and VREF as every bench feeds them, and the regulator with its output
+    capacitor, from every node at 0 V."""
+    return ["* SUPPLY AND INPUTS",
+            "vsupply vdd 0 pwl(0 0 200n {vdd})",
+            "ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})",
+            "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)",
+            f"vref vref_src 0 {VREF}",
+            "xren en_src en 0 r1k",
+            "xrclk clk_src clk 0 r1k",
+            "xrref vref_src vref 0 r10k",
+            "",
+            "* DUT",
+            f"{DUT} vdd 0 en clk vref vout ready ldo",
+            "xcout vout 0 cout",
+            ""]
+
+
 def start_deck(header, netlist, iload, raw_name):
     return "\n".join([
         f"stability start-up: calibration at {iload:g} A, state after READY for the loop decks",
         *includes(header, netlist),
         "",
-        "* SUPPLY AND INPUTS",
-        "vsupply vdd 0 pwl(0 0 200n {vdd})",
-        "ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})",
-        "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)",
-        f"vref vref_src 0 {VREF}",
-        "xren en_src en 0 r1k",
-        "xrclk clk_src clk 0 r1k",
-        "xrref vref_src vref 0 r10k",
-        "",
-        "* DUT",
-        f"{DUT} vdd 0 en clk vref vout ready ldo",
-        "xcout vout 0 cout",
-        "",
+        *regulator_lines(),
         "* LOAD",
         *load_lines(iload),
         "",
