@@ -161,8 +161,9 @@ at VOUT, and its larger VSD brings the ratio to 174 to 192 at the 1 mA gate leve
 Agreement
 ---------
 
-``signoff sim signoff/ldo.toml model`` at each corner, with the ring amplifier from its
-extraction:
+``signoff sim signoff/ldo.toml model`` at each corner on the tree of the commit that added
+this table, with the ring amplifier from its extraction. The CI run's figures are in the
+datasheet (model_undershoot).
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +183,8 @@ extraction:
    * - ss_cold
      - 44
      - 338.6
-     - 326.5
-     - 3.56
+     - 326.7
+     - 3.51
      - 176
    * - ss_hot
      - 24
@@ -222,4 +223,8 @@ Limits of the model
 The planted fault tests/faults/sense_ratio.patch draws the sense copy as four 10 um fingers. At
 tt it reads a sense ratio of 25 and fails the sense_ratio row, and it moves the model's
 undershoot from 344 to 347 mV and the transistors' from 330 to 355 mV (``signoff sim`` of the
-model bench on a patched copy with its layout drawn again).
+model bench on a patched copy with its layout drawn again). At ss_cold the same patch stops the
+bench, because the boost, faded by ten times the sense current, carries 0.85 uA at the light gate
+level and the bench refuses to fit a boost that does not act (the faults check of the CI run of
+1005efd, when the row still ran at every corner). The row is therefore held at tt, and the model
+bench prints the ratio at every corner.

@@ -276,7 +276,7 @@ def summarize(run, rows, benches, values, judged):
         if name not in judged:
             raise DatasheetError(f"report.json does not judge row {name}")
         status, text = judged[name]
-        if status not in ("pass", "fail"):
+        if status not in ("pass", "fail", "error"):
             raise DatasheetError(f"report.json gives row {name} the status {status!r}")
         found = values.get(name, [])
         unit = row["unit"]

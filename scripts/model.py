@@ -40,9 +40,10 @@ FIT_CURRENT = (10e-6, 40e-3)   # pass current range that the EKV fit weighs
 PLATEAU_GUARD = 5e-3       # V of VOUT kept clear of each boost trip
 STAGE1_SPAN = 0.15          # V of VOUT either side of VREF for the tanh fit
 FADE_HOLD = 300e-9
-TIMING_START = 200e-9       # s, the parabola leaves VREF
-TIMING_BACK = 300e-9        # s, and returns
-TIMING_END = 400e-9
+FADE_STEP = 0.5e-9          # s, largest time step of the fade run, whose lags are tens of ns
+TIMING_START = 50e-9        # s, the parabola leaves VREF
+TIMING_BACK = 120e-9        # s, and returns
+TIMING_END = 200e-9
 
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"timestep too small|unable to open|no such vector|undefined parameter|is not a valid|"
@@ -238,9 +239,9 @@ def parabola(start, sign, depth, curvature, at, back):
     return [(0, start), *away, *home]
 
 
-def amplifier_tran_deck(header, netlist, code, level, points, end, name, title):
+def amplifier_tran_deck(header, netlist, code, level, points, end, name, title, max_step=0.1e-9):
     sweep = "v(vout) v(xringamp.v1) v(xringamp.vdamp) i(vpg)"
-    lines = [f"save {sweep}", f"tran 0.1n {end:.9g} 0 0.1n", f"wrdata {name} {sweep}"]
+    lines = [f"save {sweep}", f"tran {max_step:.9g} {end:.9g} 0 {max_step:.9g}", f"wrdata {name} {sweep}"]
     return "\n".join([*preamble(f"model bench: ring amplifier, {title}", header, netlist), *amplifier_lines(code),
                       f"vpg pg 0 {level}", f"vvout vout 0 {pwl(points)}", "", *control(lines)])
 
@@ -639,7 +640,7 @@ def extract(work, header, netlist, environment, vdd, code, ut):
     level = pwl([(0, pg_light), (FADE_HOLD, pg_light), (FADE_HOLD + edge, pg_heavy), (2 * FADE_HOLD, pg_heavy),
                  (2 * FADE_HOLD + edge, pg_light)])
     run_ngspice(work / "amp_fade.sp", amplifier_tran_deck(header, netlist, code, level, [(0, 0.6)],
-                                                          3 * FADE_HOLD, "amp_fade.txt", "boost fade"),
+                                                          3 * FADE_HOLD, "amp_fade.txt", "boost fade", FADE_STEP),
                 environment)
     time, _, _, vdamp_t, pull_t = columns(work / "amp_fade.txt", "time",
                                           ["v(vout)", "v(xringamp.v1)", "v(xringamp.vdamp)", "i(vpg)"])

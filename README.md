@@ -35,6 +35,7 @@ whose output stage rests in its dead zone, and a start-up calibration sets that 
 | calctl | cells/calctl.sp | kit standard cells and the d_cosim bridges around the SAR logic |
 | ldo | cells/ldo.sp | top level, with the estimated straps of the pass device |
 | dzcal | rtl/dzcal.sv | EN synchroniser, wait counter, 6-bit SAR at two clocks a bit, clock gate, READY |
+| model | models/ldo.va | Verilog-A model of the regulator, its parameters taken from block runs at each corner (doc/model.rst) |
 
 Every block is sized from the gm/ID and delay tables in sizing/tables, which `make tables` makes
 from ngspice sweeps at tt, ss_cold and ff_hot (sizing/gmid.py). The reason for each size sits
@@ -115,12 +116,14 @@ The project needs `signoff`, the sign-off command of this workplace. It judges e
 signoff/ldo.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failed item stands in signoff/pending with its reason.
 
-The other tools are ngspice 45 with d_cosim, Verilator (through `ngspice -- vlnggen`), Icarus
-Verilog 13, Yosys and OpenROAD-flow-scripts for the logic flow, the IHP SG13G2 kit in $PDK_ROOT,
-and Python 3.11 with NumPy and pytest, which .ci/run installs from PyPI.
+The other tools are ngspice 45 with d_cosim, Verilator (through `ngspice -- vlnggen`), OpenVAF
+for the Verilog-A model, Icarus Verilog 13, Yosys and OpenROAD-flow-scripts for the logic flow,
+the IHP SG13G2 kit in $PDK_ROOT, and Python 3.11 with NumPy, matplotlib, gdstk and pytest, which
+.ci/run installs from PyPI.
 
 ```
-make          # builds the SAR co-simulation library and runs the regulation bench at tt
+make          # builds the SAR co-simulation library and the model, and runs the regulation bench at tt
+make model    # compiles models/ldo.va into build/models/ldo.osdi
 make layout   # draws the ring amplifier into build/layout/ringamp.gds
 make probes   # extracted names of the core's probed devices, build/probes/ringamp.sp
 make test     # the project's own tests, then signoff run on signoff/ringamp.toml and signoff/ldo.toml
@@ -130,6 +133,11 @@ make test     # the project's own tests, then signoff run on signoff/ringamp.tom
 ss_cold and ff_hot, and runs the regulator with the code tied to 000000. It took about 55 minutes
 for the three corners, so CI does not run it. Its run is in doc/calsweep.rst, misses too. `make crossings` runs the shortest
 benches at the crossing corners of crossings/ldo_crossings.toml; its one run is in doc/crossings.rst.
+`make bursts` runs the model on seeded packet-burst load profiles of 1 ms at every corner (about
+7 minutes, outside CI) and rewrites doc/bursts.rst and doc/bursts.png. `make datasheet
+DATASHEET_RUN="..."` rewrites the datasheet's table and curves (doc/datasheet_rows.rst,
+doc/datasheet_curves.rst and the PNGs) and the results table below from build/signoff/ldo, the
+output of the last `signoff run signoff/ldo.toml`.
 
 ## Run times
 
