@@ -610,3 +610,9 @@ signoff/ldo.toml model`` and from the bench's decks run again in their folders.
   the single 40 um finger carried less than the 4 um device at the same gate voltage (0.59
   against 6.9 uA at PG = 0.76 V). The ratio is now read at the 1 mA gate level, and the slip is
   drawn as four fingers of 10 um, the pass device's own finger.
+- **Planted slip that stopped the bench.** With the sense_ratio row at every corner, the patched
+  copy stopped the model bench at ss_cold: ten times the sense current fades the pull-down boost
+  to 0.85 uA at the light gate level, and the bench refuses to fit a boost that does not act, so
+  the fault check counted no catch (faults check of the CI run of 1005efd). The row is now held
+  at tt, where the bench reads 25 with the slip, and the bench still prints the ratio at every
+  corner.

@@ -22,7 +22,9 @@ from measure import MeasureError  # noqa: E402
 
 # SOURCES
 # Every bench that is not listed here simulates the regulator.
-SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+SOURCES = {"model": "model against extracted core", "logic": "RTL", "flow": "routed logic"}
+# The model bench's block runs measure the extracted core itself.
+FIGURE_SOURCES = {"model.sense_ratio": "extracted core, block runs"}
 REGULATOR = "extracted core"
 
 # Values that a deck prints several times under one name, in the order of its echo lines.
@@ -282,7 +284,8 @@ def summarize(run, rows, benches, values, judged):
         unit = row["unit"]
         entry = {"row": name + (" (stretch)" if row["stretch"] else " (own)" if row["kind"] == "own" else ""),
                  "limit": limit_text(row), "status": status_text(row, status),
-                 "source": SOURCES.get(row["bench"], REGULATOR)}
+                 "source": FIGURE_SOURCES.get(f"{row['bench']}.{row['quantity']}",
+                                              SOURCES.get(row["bench"], REGULATOR))}
         if found:
             several = {where: sum(1 for _, other in found if other == where) for _, where in found}
             drawn = len({where for _, where in found if " sample " in where})

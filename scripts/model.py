@@ -481,7 +481,7 @@ def environment_value(name):
 
 
 def extract(work, header, netlist, environment, vdd, code, ut):
-    """Every model parameter from block runs at this corner."""
+    """Every model parameter from block runs at this corner, and the light-load gate level."""
     netlist_text = Path(netlist).read_text()
     try:
         names = devnames.names((ROOT / "cells" / "ringamp.sp").read_text(), netlist_text, "ringamp", PROBED,
@@ -499,7 +499,7 @@ def extract(work, header, netlist, environment, vdd, code, ut):
         vsd.append(np.full_like(pg, vdd - vout))
         current.append(-supply)
     vsg, vsd, current = (np.concatenate(part) for part in (vsg, vsd, current))
-    fitted, worst = fit_ekv(vsg, vsd, current, ut)
+    fitted, _ = fit_ekv(vsg, vsd, current, ut)
     parameters.update(fitted)
     at_target = vsd == vdd - VREF
     pg_light = vdd - level_at(current[at_target], ILIGHT, vsg[at_target], "light-load gate level")
@@ -582,7 +582,7 @@ def extract(work, header, netlist, environment, vdd, code, ut):
     parameters["sense_ratio"] = float(pass_at[middle_point] / sense[middle_point])
     parameters["sense_floor"] = float(floor[light_point])
     diode = sense + floor
-    slope, intercept = np.polyfit(np.log(diode), vdamp, 1)
+    slope, _ = np.polyfit(np.log(diode), vdamp, 1)
     parameters["sense_slope"] = float(slope)
     sense_light = float(diode[light_point])
     sense_heavy = float(diode[heavy_point])
@@ -613,9 +613,9 @@ def extract(work, header, netlist, environment, vdd, code, ut):
     # Each boost is timed as it fires on the parabola of a load edge and as it lets go when
     # VOUT comes back as fast.
     curvature = LOAD_SLOPE / (2 * parameters["cout"])
-    for key, sign, depth, level, full, pg, trip_level in (
-            ("down", -1, PARABOLA_DEPTH, f"dc {pg_light:.9g}", down_full, pg_light, trip),
-            ("up", 1, PARABOLA_DEPTH / 2, f"dc {pg_heavy:.9g}", up_full, pg_heavy, trip_up)):
+    for key, sign, depth, level, full, trip_level in (
+            ("down", -1, PARABOLA_DEPTH, f"dc {pg_light:.9g}", down_full, trip),
+            ("up", 1, PARABOLA_DEPTH / 2, f"dc {pg_heavy:.9g}", up_full, trip_up)):
         points = parabola(VREF, sign, depth, curvature, TIMING_START, TIMING_BACK)
         table = f"amp_{key}.txt"
         run_ngspice(work / f"amp_{key}.sp", amplifier_tran_deck(header, netlist, code, level, points, TIMING_END,
@@ -671,7 +671,7 @@ def extract(work, header, netlist, environment, vdd, code, ut):
         parameters["sense_slope"]
     parameters["boost_up_current"] = up_full
 
-    return parameters, {"pg_light": pg_light, "pg_heavy": pg_heavy, "ekv_error": worst}
+    return parameters, pg_light
 
 
 def fade_state(sense, fade_current):
@@ -747,9 +747,9 @@ def main():
         code = calibrated_code(time, bits, ready, vdd)
         transistors = undershoot(time, vout, STEP_AT)
 
-        parameters, levels = extract(work, header, netlist, environment, vdd, code, ut)
+        parameters, pg_light = extract(work, header, netlist, environment, vdd, code, ut)
         (work / "model_card.sp").write_text(card(parameters) + "\n")
-        start = start_line(vdd, levels["pg_light"])
+        start = start_line(vdd, pg_light)
         (work / "model_start.sp").write_text(start + "\n")
         run_ngspice(work / "model.sp", model_deck(header, card(parameters), start, load_lines(), STEP_END,
                                                   STEP_AT - 1e-6, 0.1e-9, "model_step.txt",

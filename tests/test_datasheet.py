@@ -85,7 +85,8 @@ def test_table_rows(run, tmp_path):
     assert rows["calibrated_code"][0] == "calibrated_code (own)"
     assert rows["calibrated_code"][3:5] == ["16", "ff_cold"]
     assert rows["logic_bench"][4:] == ["no corner", "met", "RTL"]
-    assert rows["model_undershoot"][3:] == ["no figure", "there is no [[bench]] model", "missed", "model"]
+    assert rows["model_undershoot"][3:] == ["no figure", "there is no [[bench]] model", "missed",
+                                           "model against extracted core"]
 
 
 def test_min_row_with_a_corner_that_gave_no_figure(run, tmp_path):
@@ -204,3 +205,24 @@ def test_missing_data_file_fails(run, tmp_path, capsys):
     (run / "spec" / "load_step" / "ss_hot" / "load_step.txt").unlink()
     assert make(run, tmp_path) == 1
     one_line_failure(capsys, "load_step.txt")
+
+
+def test_row_whose_runs_gave_no_value_reads_as_missed(run, tmp_path):
+    """signoff gives a row the status error when some of its runs printed no figure."""
+    path = run / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "phase_margin":
+            item["status"] = "error"
+    path.write_text(json.dumps(report))
+    assert make(run, tmp_path) == 0
+    assert table(tmp_path)["phase_margin"][5] == "missed"
+
+
+def test_row_with_an_unknown_status_fails(run, tmp_path, capsys):
+    path = run / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"][0]["status"] = "skipped"
+    path.write_text(json.dumps(report))
+    assert make(run, tmp_path) == 1
+    one_line_failure(capsys, "the status 'skipped'")

@@ -1,7 +1,6 @@
 import math
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np

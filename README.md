@@ -49,66 +49,79 @@ case found in the plan, its fix and the run that covers it.
 
 ## Results
 
-Every row of signoff/ldo.limits.toml and of the project's own rows in signoff/ldo.toml, with the
-worst figure over the row's corners from the CI run of commit 6987b03 (`.ci/run` on a clean clone
-with an empty HOME). Every analog figure comes from the extracted core: the ring amplifier is
-simulated from Magic's extraction of its layout, and the other blocks from their schematics with
-estimated wire loads. No figure comes from the model. A missed row stands in signoff/pending
-with its reason. Rows that the schematic with its wire estimate met in the CI run of 0c1dda6
-and the extraction misses are marked "missed (extracted)"; doc/design_notes.rst (Rows on the
-extracted core) gives both figures.
+Every row of signoff/ldo.limits.toml and of the project's own rows in signoff/ldo.toml, from the
+CI run of commit 5fc5582 (`.ci/run` on a clean clone with an empty HOME). Typical is the figure at
+tt, worst the one farthest beyond or nearest to its limit over the row's corners, loads and
+samples. Every analog figure comes from the extracted core: the ring amplifier is simulated from
+Magic's extraction of its layout, and the other blocks from their schematics with estimated wire
+loads. model_undershoot compares the Verilog-A model with the extracted core at each corner. A
+missed row stands in signoff/pending with its reason. `make datasheet` writes this table and the
+datasheet's (doc/datasheet.rst) from the same run, so the two agree. doc/design_notes.rst (Rows on
+the extracted core) compares the rows on the extraction with the schematic and its wire estimate.
 
 <!-- results table: written by scripts/datasheet.py -->
-| Row | Limit | Worst | Where | Bench | Source | Status |
+
+Written by scripts/datasheet.py from CI run of commit 5fc5582.
+
+| Row | Limit | Typical | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| function_tt | 0.882 to 0.918 V | 0.8962 V | tt, 1 mA | regulation | extracted core | met |
-| function | 0.882 to 0.918 V | 1.039 V | ff_cold, 1 mA | regulation | extracted core | missed (extracted) |
-| vout_1ma | 0.882 to 0.918 V | 1.039 V | ff_cold | regulation | extracted core | missed (extracted) |
-| vout_1ma_mismatch | 0.882 to 0.918 V | 0.8913 V | tt, sample 6 of 10 | regulation | extracted core | met |
-| undershoot | at most 300 mV | 385 mV | ss_hot | load_step | extracted core | missed |
-| settle_rise | at most 2 us | 1.10 us | ss_cold | load_step | extracted core | met |
-| overshoot | at most 200 mV | 386 mV | ff_hot | load_step | extracted core | missed |
-| settle_fall | at most 2 us | 2.13 us | ss_hot | load_step | extracted core | missed |
-| ground_current | at most 25 uA | 14.6 uA | tt, 100 uA | steady | extracted core | met |
-| enable_time | at most 10 us | no entry into the band | ff_cold (2.84 us at ss_cold) | startup | extracted core | missed (extracted) |
-| line | at most 10 mV | 10.47 mV | ss_hot | line | extracted core | missed (extracted) |
-| ripple | at most 10 mV | 8.46 mV | ff_cold, 100 uA | steady | extracted core | met |
-| limit_cycle | at most 1 mV | 8.45 mV | ff_cold, 100 uA | steady | extracted core | missed (extracted) |
-| phase_margin | at least 45 deg | no figure | ss_cold, ff_cold, tt 20 mA (16.3 deg at tt 100 uA) | stability | extracted core | missed |
-| bias_startup | at most 2 us | not settled | ff_cold (1.53 us at ss_cold) | startup | extracted core | missed (extracted) |
-| model_undershoot | at most 15 % | no model yet |  | model (not built) | model | missed |
-| logic_bench | 0 failures | 0 | RTL in Icarus | logic | RTL | met |
-| logic_reset | 0 unknowns | 0 | RTL in Icarus | logic | RTL | met |
-| flow_slack_slow | at least 0 ns | 0.38 ns | slow Liberty corner | flow | routed logic | met |
-| flow_slack_fast | at least 0 ns | 0.15 ns | fast Liberty corner | flow | routed logic | met |
-| flow_violations | 0 | 0 | detailed route | flow | routed logic | met |
-| ground_current_stretch (stretch) | at most 12 uA | 14.6 uA | tt, 100 uA | steady | extracted core | missed |
-| deadzone_mismatch (stretch) | at most 15 % | 827 % | tt, sample 1 of 10 | regulation | extracted core | missed |
-| ripple_mid (own) | at most 10 mV | 441 mV | ff_cold, 2 mA | steady | extracted core | missed |
-| overshoot_mid (own) | at most 200 mV | 365 mV | ff_cold, 20 to 1 mA | load_step | extracted core | missed (extracted) |
-| settle_fall_mid (own) | at most 2 us | not settled | ff_cold, both returns (3.60 us at ss_hot) | load_step | extracted core | missed |
-| line_ramp (own) | at most 10 mV | 52.1 mV | ff_hot | line_ramp | extracted core | missed |
-| startup_peak (own) | at most 0.95 V | 1.317 V | ff_hot | startup | extracted core | missed |
-| calibrated_code (own) | 1 to 62 | 16 to 44 | ff_hot and ss_cold | regulation | extracted core | met |
-| calibrated_code_mismatch (own) | 1 to 62 | 14 to 24 | tt, 10 samples | regulation | extracted core | met |
-| replica_settle (own) | at most 1 LSB | 1 LSB | ss_cold and ff_cold | replica_settle | extracted core | met |
+| function_tt | 0.882 to 0.918 V | 0.8962 V (tt, 1 mA) | 0.8962 V | tt, 1 mA | met | extracted core |
+| function | 0.882 to 0.918 V | 0.8962 V (tt, 1 mA) | 1.039 V | ff_cold, 1 mA | missed | extracted core |
+| vout_1ma | 0.882 to 0.918 V | 0.8962 V | 1.039 V | ff_cold | missed | extracted core |
+| vout_1ma_mismatch | 0.882 to 0.918 V | 0.8913 V (tt, sample 6 of 10) | 0.8913 V | tt, sample 6 of 10 | met | extracted core |
+| undershoot | at most 300 mV | 329.4 mV | 385.4 mV | ss_hot | missed | extracted core |
+| settle_rise | at most 2 us | 0.5242 us | 1.104 us | ss_cold | met | extracted core |
+| overshoot | at most 200 mV | 291.1 mV | 385.6 mV | ff_hot | missed | extracted core |
+| settle_fall | at most 2 us | 1.889 us | 2.128 us | ss_hot | missed | extracted core |
+| ground_current | at most 25 uA | 14.56 uA | 14.56 uA | tt, iload 100 uA | met | extracted core |
+| enable_time | at most 10 us | 1.909 us | no figure | no figure at ff_cold | missed | extracted core |
+| line | at most 10 mV | 4.251 mV | 10.47 mV | ss_hot | missed | extracted core |
+| ripple | at most 10 mV | 2.235 mV (tt, iload 20 mA) | 8.458 mV | ff_cold, iload 100 uA | met | extracted core |
+| limit_cycle | at most 1 mV | 1.847 mV (tt, iload 20 mA) | 8.453 mV | ff_cold, iload 100 uA | missed | extracted core |
+| phase_margin | at least 45 deg | 16.27 deg | no figure | no figure at tt, iload 20 mA; ss_cold, iload 100 uA; ss_cold, iload 20 mA; ff_cold, iload 100 uA; ff_cold, iload 20 mA | missed | extracted core |
+| bias_startup | at most 2 us | 1.07 us | no figure | no figure at ff_cold | missed | extracted core |
+| model_undershoot | at most 15 % | 4.19 % | 8.19 % | ff_cold | met | model against extracted core |
+| logic_bench | at most 0 | 0 | 0 | no corner | met | RTL |
+| logic_reset | at most 0 | 0 | 0 | no corner | met | RTL |
+| flow_slack_slow | at least 0 ns | 0.3818 ns | 0.3818 ns | no corner | met | routed logic |
+| flow_slack_fast | at least 0 ns | 0.1535 ns | 0.1535 ns | no corner | met | routed logic |
+| flow_violations | at most 0 | 0 | 0 | no corner | met | routed logic |
+| ground_current_stretch (stretch) | at most 12 uA | 14.56 uA | 14.56 uA | tt, iload 100 uA | stretch, missed | extracted core |
+| deadzone_mismatch (stretch) | at most 15 % | 826.7 % (tt, sample 1 of 10) | 826.7 % | tt, sample 1 of 10 | stretch, missed | extracted core |
+| ripple_mid (own) | at most 10 mV | 4.308 mV (tt, iload 2 mA) | 440.8 mV | ff_cold, iload 2 mA | missed | extracted core |
+| replica_settle (own) | at most 1 LSB | 0 LSB | 1 LSB | ss_cold | met | extracted core |
+| overshoot_mid (own) | at most 200 mV | 228 mV (tt, ilow 1 mA) | 364.6 mV | ff_cold, ilow 1 mA | missed | extracted core |
+| settle_fall_mid (own) | at most 2 us | 0.624 us | no figure | no figure at ff_cold, ilow 1 mA; ff_cold, ilow 5 mA | missed | extracted core |
+| line_ramp (own) | at most 10 mV | 47.25 mV | 52.08 mV | ff_hot | missed | extracted core |
+| startup_peak (own) | at most 0.95 V | 1.18 V | 1.317 V | ff_hot | missed | extracted core |
+| calibrated_code (own) | 1 to 62 | 18 | 16 | ff_hot | met | extracted core |
+| calibrated_code_mismatch (own) | 1 to 62 | 14 (tt, sample 10 of 10) | 14 | tt, sample 10 of 10 | met | extracted core |
+| sense_ratio (own) | 120 to 280 | 187.1 | 187.1 | tt | met | extracted core, block runs |
+
 <!-- end of results table -->
 
-Locked rows met: 10 of 21. Own rows met: 3 of 8. The rows not met are function, vout_1ma,
-undershoot, overshoot, settle_fall, enable_time, line, limit_cycle, phase_margin, bias_startup
-and model_undershoot, and the own rows ripple_mid, overshoot_mid, settle_fall_mid, line_ramp and
-startup_peak. Most of the new misses come from the two boosts answering each other at ff_cold
-and 1 mA (86 ns period), which the schematic with its estimate showed only at 5 mA.
-deadzone_mismatch reads the rest current of MN3 and MP3 at 100 uA against its tt value
-without mismatch (doc/design_notes.rst, Rest current of the output devices).
+Locked rows met: 11 of 21. Own rows met: 4 of 9. The locked rows not met are function,
+vout_1ma, undershoot, overshoot, settle_fall, enable_time, line, limit_cycle, phase_margin and
+bias_startup, and the own rows not met are ripple_mid, overshoot_mid, settle_fall_mid, line_ramp
+and startup_peak. Both stretch rows are missed. Most of the misses at ff_cold come from the two
+boosts answering each other at 1 mA (86 ns period). deadzone_mismatch reads the rest current of
+MN3 and MP3 at 100 uA against its tt value without mismatch (doc/design_notes.rst, Rest current
+of the output devices).
+
+The model matches the extracted core's light-to-heavy undershoot within 0.7 to 8.2 % at the five
+corners (doc/model.rst). On long packet-burst profiles (`make bursts`, doc/bursts.rst) it shows
+undershoots of up to 446 mV at ss_hot and a small limit cycle after one profile at tt; those
+figures come from the model and are not rows.
 
 The drawn ring amplifier (`signoff run signoff/ringamp.toml`) ends in SIGNOFF PASS: zero DRC
 errors, an LVS match of 56 devices, 11,734 um2, 391 fF of extracted wiring, its rest-current
 row (8.4 to 11.7 uA) and its planted layout fault caught by LVS. scripts/kitrules.py finds no
 LU.b or wide-line spacing violation on it (worst LU.b distance 4.9 um). Planted faults in place:
-the SAR strobe edge (logic), the bias power-down polarity (circuit) and a skipped drain via
-(layout). The bias fault is aimed at enable_time, which misses at ff_cold without it, and at
-function_tt, which catches it.
+the SAR strobe edge (logic), the bias power-down polarity (circuit), a load-sense copy ten times
+too wide (circuit, a figure of the model) and a skipped drain via (layout). The bias fault is
+aimed at enable_time, which misses at ff_cold without it, and at function_tt, which catches it.
+The sense fault is caught by the own row sense_ratio, which the model bench measures in its block
+runs.
 
 ## Set-up
 
@@ -141,13 +154,13 @@ output of the last `signoff run signoff/ldo.toml`.
 
 ## Run times
 
-The CI run of commit 6987b03 on 8 cores took 26 min 21 s in all (`.ci/run`, clean clone in a folder
-with capitals in its path, empty HOME), of which the LDO's spec check took 1351 s, its faults 173 s,
-the ring amplifier's configuration about 20 s and the tests about 35 s. The spec check took 1322 s
-in the CI run of 0c1dda6 on the schematic with its wire estimate; no run was shortened for the
-extraction. The longest single runs are the ff_cold holds of `steady` at 5, 2 and 1 mA (about 325,
-253 and 236 s), where the boosts answer each other, then `replica_settle` at ff_cold (about 203 s),
-read from the timestamps of the run folders of that CI run.
+The CI run of commit 5fc5582 on 8 cores took 28 min 50 s in all (`.ci/run`, clean clone in a
+folder with capitals in its path, empty HOME), of which the LDO's spec check took 1470 s and its
+faults 193 s. The model bench takes about 90 s a corner, most of it in its transistor run with
+calibration. The longest single runs are the ff_cold holds of `steady` at 5, 2 and 1 mA (about
+391, 307 and 289 s), where the boosts answer each other, then `replica_settle` at ff_cold (about
+237 s), read from the timestamps of the run folders of that CI run. The own rows with the longest
+runs come first in signoff/ldo.toml, because signoff starts runs in row order.
 
 ## Layout
 
