@@ -116,9 +116,8 @@ module ldo_model(VDD, VSS, VREF, VOUT, pg);
 
         // BOOSTS
         // Each comparator sees VOUT through a lag, one time constant as it decides and another
-        // as it lets go. The pull-down boost fades as
-        // the sense current rises, through a lag on the log of that current, as the fade gate
-        // follows the sense copy's VSG through its RC.
+        // as it lets go. The pull-down boost fades as the sense current rises, through a lag on
+        // the log of that current, as the fade gate follows the sense copy's VSG through its RC.
         tau_down = V(xdown, VSS) > 0 ? boost_down_delay : boost_down_release;
         tau_up = V(xup, VSS) < 0 ? boost_up_delay : boost_up_release;
         I(xdown, VSS) <+ V(xdown, VSS) + tau_down * ddt(V(xdown, VSS) + V(VOUT, VSS));
