@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -57,22 +56,13 @@ class ModelError(Exception):
 # RUNS
 
 def run_ngspice(deck, text, environment, minutes=RUN_MINUTES):
+    """Writes a deck and runs it in its folder. Unlike the stability bench's loop decks, every
+    deck here must reach its operating point without the transient fallback."""
     deck.write_text(text)
-    log = deck.with_suffix(".log")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except FileNotFoundError:
-        raise ModelError("ngspice not found")
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck.name} ran longer than {minutes} minutes")
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        reason = failures[0] if failures else f"exit code {done.returncode}"
-        raise ModelError(f"{deck.name}: {reason}, see {log}")
-    return output
+        return stability.run_ngspice(deck, deck.parent, environment, minutes, FAILURE)
+    except stability.StabilityError as error:
+        raise ModelError(str(error))
 
 
 def columns(path, scale, wanted):

@@ -72,7 +72,9 @@ def fallback_lines(text):
     return [line.strip() for line in text.splitlines() if FALLBACK.search(line)]
 
 
-def run_ngspice(deck, work, environment, minutes):
+def run_ngspice(deck, work, environment, minutes, failure=FAILURE):
+    """Runs a deck in WORK and returns its output; an exit code or a line that FAILURE matches
+    fails it."""
     log = deck.with_suffix(".log")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, env=environment, capture_output=True,
@@ -83,7 +85,7 @@ def run_ngspice(deck, work, environment, minutes):
         raise StabilityError(f"{deck.name} ran longer than {minutes} minutes")
     text = done.stdout + done.stderr
     log.write_text(text)
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    failures = [line.strip() for line in text.splitlines() if failure.search(line)]
     if done.returncode != 0 or failures:
         reason = failures[0] if failures else f"exit code {done.returncode}"
         raise StabilityError(f"{deck.name}: {reason}, see {log}")
