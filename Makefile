@@ -42,6 +42,21 @@ build/probes/ringamp.sp: build/layout/ringamp.gds cells/ringamp.sp scripts/devna
 	$(PYTHON) scripts/devnames.py --schematic cells/ringamp.sp --extracted build/extracted/ringamp.spice \
 	  --cell ringamp $(addprefix --device ,$(PROBED)) --out $@
 
+# TRIAL
+# A changed ring amplifier is tried on its schematic with the extraction's wiring capacitance on
+# the nets it shares with the drawn core: build/trial/ldo.toml is signoff/ldo.toml with that
+# schematic and no layout key, for signoff sim only.
+trial: build/trial/ldo.toml
+
+build/wired/ringamp.sp: cells/ringamp.sp scripts/wiring.py | build/probes/ringamp.sp
+	$(PYTHON) scripts/wiring.py --schematic cells/ringamp.sp --extracted build/extracted/ringamp.spice \
+	  --cell ringamp --out $@
+
+build/trial/ldo.toml: signoff/ldo.toml build/wired/ringamp.sp
+	mkdir -p $(dir $@)
+	sed -e 's|^schematic = "cells/ringamp.sp"|schematic = "build/wired/ringamp.sp"|' \
+	  -e '\|^layout = "build/layout/ringamp.gds"|d' $< > $@
+
 # Rewrites doc/ringamp_layout.png from the GDS.
 layout-png: build/layout/ringamp.gds
 	$(PYTHON) layout/render.py --gds $< --out doc/ringamp_layout.png
@@ -94,4 +109,4 @@ test: cosim model layout probes
 clean:
 	rm -rf build
 
-.PHONY: all cosim model layout probes layout-png tables calsweep crossings bursts datasheet test clean
+.PHONY: all cosim model layout probes trial layout-png tables calsweep crossings bursts datasheet test clean

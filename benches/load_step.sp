@@ -25,7 +25,8 @@ xload vout 0 irefl irefh load_sink
 .option method=gear reltol=1e-4
 .tran 1n 20.2u uic
 .control
-save v(vout) v(xdut.xcore.pg)
+save v(vout) v(xdut.xcore.pg) @n.xdut.xcore.xpower.xmpass.nsg13_lv_pmos[ids]
++ @n.xload.xmsl.nsg13_lv_nmos[ids] @n.xload.xmsh.nsg13_lv_nmos[ids]
 run
 meas tran vout_pre_en_v min v(vout) from=0 to=1u
 meas tran vout_before_rise find v(vout) at=10u
@@ -42,6 +43,9 @@ echo "overshoot_mv = $&overshoot"
 echo "cycle_light_mv = $&cycle_light"
 set wr_singlescale
 set wr_vecnames
-wrdata load_step.txt v(vout) v(xdut.xcore.pg)
+* The pass device's and the sink's drain currents, for t0 and k.
+let ipass = abs(@n.xdut.xcore.xpower.xmpass.nsg13_lv_pmos[ids])
+let iload = abs(@n.xload.xmsl.nsg13_lv_nmos[ids]) + abs(@n.xload.xmsh.nsg13_lv_nmos[ids])
+wrdata load_step.txt v(vout) v(xdut.xcore.pg) ipass iload
 .endc
 .end

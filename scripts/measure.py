@@ -229,6 +229,36 @@ def delay(time, out, gate, reference, band, direction, slew, span):
     return (onset - leave) * 1e9
 
 
+def response(time, current, load, reference, edge, figure):
+    """Start and slope of a current that answers a load ramp of edge seconds from reference. The
+    load's step is its change over the ramp. The start t0 is the line through the current's 2 %
+    and 10 % crossings of that step, taken back to no change; k is the load's change at the
+    catch-up, where the current's change first equals the load's, over the change of a current
+    with the ramp's mean slope from t0 to that point."""
+    if edge <= 0:
+        raise MeasureError("--edge must be positive")
+    base = value_at(time, current, reference, "--ref")
+    load_base = value_at(time, load, reference, "--ref")
+    step = value_at(time, load, reference + edge, "--ref + --edge") - load_base
+    if abs(step) <= 1e-3 * max(abs(load_base), 1e-6):
+        raise MeasureError(f"the load moves {step:g} A over the ramp: no step to answer")
+    sign = 1.0 if step > 0 else -1.0
+    size = abs(step)
+    moved = sign * (current - base)
+    first = first_crossing(time, moved, reference, 0.02 * size, 1.0)
+    second = None if first is None else first_crossing(time, moved, first, 0.10 * size, 1.0)
+    if second is None:
+        raise MeasureError("the current never moves 10 % of the step the load's way after --ref")
+    start = first - (second - first) * 0.02 / 0.08
+    caught = first_crossing(time, moved - sign * (load - load_base), first, 0.0, 1.0)
+    if caught is None:
+        raise MeasureError("the current never catches up with the load's change")
+    if figure == "t0":
+        return (start - reference) * 1e9
+    change = sign * (value_at(time, load, caught, "the catch-up") - load_base)
+    return change / (size / edge * (caught - start))
+
+
 def phase_margin(frequency, loop):
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequency must be positive and rising")
@@ -299,6 +329,14 @@ def parser():
     command.add_argument("--slew", type=spice_number, required=True, help="V/ns")
     command.add_argument("--window", type=spice_number, default=0.5e-9, help="slope window, s")
 
+    command = commands.add_parser("response", help="start (ns) or slope ratio of a current that answers a load ramp")
+    command.add_argument("file")
+    command.add_argument("--signal", required=True, help="the answering current")
+    command.add_argument("--load", required=True, help="the load current")
+    command.add_argument("--ref", type=spice_number, required=True, help="start of the load ramp, s")
+    command.add_argument("--edge", type=spice_number, required=True, help="duration of the load ramp, s")
+    command.add_argument("--figure", choices=("t0", "k"), required=True)
+
     command = commands.add_parser("pm", help="phase margin in degrees from an .ac loop gain")
     command.add_argument("file")
     command.add_argument("--signal", default=None, help="the complex vector (default the only one)")
@@ -322,6 +360,9 @@ def measure(arguments):
         return delay(time, out, gate, arguments.ref, arguments.band, arguments.direction,
                      arguments.slew, arguments.window)
     values = real_column(arguments.file, names, data, arguments.signal)
+    if arguments.command == "response":
+        load = real_column(arguments.file, names, data, arguments.load)
+        return response(time, values, load, arguments.ref, arguments.edge, arguments.figure)
     if arguments.command == "settle":
         return settle(time, values, arguments.start, arguments.end, arguments.tol, arguments.dwell,
                       arguments.min_final)

@@ -513,3 +513,69 @@ def test_bad_figure_name_is_refused(capsys):
     with pytest.raises(SystemExit) as exit_info:
         measure.main(["pm", str(CASES / "measure_loop_ac.txt"), "--name", "pm deg"])
     assert exit_info.value.code != 0
+
+
+# RESPONSE TO A LOAD RAMP
+
+def response_case(tmp_path, start_ns, k, step, cap=1.0, late_wobble=0.0):
+    """A current that stays put until start_ns after a 100 ns load ramp begins at 10 ns, then
+    moves k times as fast as the load until it meets the load's change, which it then follows,
+    never past cap times the step."""
+    time = np.linspace(0, 300e-9, 30001)
+    size = abs(step)
+    load = np.clip((time - 10e-9) / 100e-9, 0, 1) * size
+    moved = np.maximum(k * size / 100e-9 * (time - 10e-9 - start_ns * 1e-9), 0)
+    moved = np.minimum(np.minimum(moved, load), cap * size)
+    current = 1e-4 + np.sign(step) * moved + late_wobble * np.sin(time / 3e-9) * (time > 150e-9)
+    if step < 0:
+        current = current - step
+    sink = 1e-4 + np.sign(step) * load - min(step, 0)
+    return write_table(tmp_path / "response.txt", ["time", "ipass", "iload"], [time, current, sink])
+
+
+def response_args(path, figure, signal="ipass", load="iload"):
+    return ["response", path, "--signal", signal, "--load", load, "--ref", "10n", "--edge", "100n",
+            "--figure", figure, "--name", f"{figure}_x"]
+
+
+@pytest.mark.parametrize("step", [19.9e-3, -19.9e-3])
+@pytest.mark.parametrize("start, k", [(5.0, 2.0), (8.0, 3.0)])
+def test_response_known_answer(capsys, tmp_path, step, start, k):
+    path = response_case(tmp_path, start, k, step)
+    assert value_of(capsys, *response_args(path, "t0")) == pytest.approx(start, abs=0.02)
+    assert value_of(capsys, *response_args(path, "k")) == pytest.approx(k, rel=0.01)
+
+
+def test_response_ignores_moves_after_the_catch_up(capsys, tmp_path):
+    path = response_case(tmp_path, 5.0, 2.0, 19.9e-3, late_wobble=5e-3)
+    assert value_of(capsys, *response_args(path, "k")) == pytest.approx(2.0, rel=0.01)
+
+
+def test_response_fails_when_the_current_moves_the_other_way(capsys, tmp_path):
+    time = np.linspace(0, 300e-9, 3001)
+    load = 1e-4 + np.clip((time - 10e-9) / 100e-9, 0, 1) * 19.9e-3
+    current = 2e-2 - np.clip((time - 15e-9) / 50e-9, 0, 1) * 19.9e-3
+    path = write_table(tmp_path / "response.txt", ["time", "ipass", "iload"], [time, current, load])
+    fails(capsys, *response_args(path, "t0"))
+
+
+def test_response_slow_current_catches_up_after_the_ramp(capsys, tmp_path):
+    path = response_case(tmp_path, 5.0, 0.9, 19.9e-3)
+    assert value_of(capsys, *response_args(path, "k")) == pytest.approx(0.9, rel=0.01)
+
+
+def test_response_fails_when_the_current_never_catches_up(capsys, tmp_path):
+    path = response_case(tmp_path, 8.0, 1.5, 19.9e-3, cap=0.15)
+    fails(capsys, *response_args(path, "k"))
+
+
+def test_response_fails_without_its_signal(capsys, tmp_path):
+    path = response_case(tmp_path, 5.0, 2.0, 19.9e-3)
+    fails(capsys, *response_args(path, "t0", signal="ipass_missing"))
+    fails(capsys, *response_args(path, "t0", load="iload_missing"))
+
+
+def test_response_refuses_a_load_that_does_not_move(capsys, tmp_path):
+    path = response_case(tmp_path, 5.0, 2.0, 19.9e-3)
+    fails(capsys, "response", path, "--signal", "ipass", "--load", "iload", "--ref", "150n",
+          "--edge", "100n", "--figure", "t0", "--name", "t0_ns")
