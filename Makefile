@@ -45,10 +45,12 @@ build/probes/ringamp.sp: build/layout/ringamp.gds cells/ringamp.sp scripts/devna
 # TRIAL
 # A changed ring amplifier is tried on its schematic with the extraction's wiring capacitance on
 # the nets it shares with the drawn core: build/trial/ldo.toml is signoff/ldo.toml with that
-# schematic and no layout key, for signoff sim only.
+# schematic and no layout key, for signoff sim only. The extraction is the drawn core's as it
+# stands (make probes, before the schematic changes), so the trial does not redraw the layout.
 trial: build/trial/ldo.toml
 
-build/wired/ringamp.sp: cells/ringamp.sp scripts/wiring.py | build/probes/ringamp.sp
+build/wired/ringamp.sp: cells/ringamp.sp scripts/wiring.py
+	@test -f build/extracted/ringamp.spice || { echo "no extraction of the drawn core: make probes first"; exit 1; }
 	$(PYTHON) scripts/wiring.py --schematic cells/ringamp.sp --extracted build/extracted/ringamp.spice \
 	  --cell ringamp --out $@
 
