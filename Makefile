@@ -95,6 +95,17 @@ crossings: cosim layout probes
 bursts: cosim model layout probes
 	$(PYTHON) scripts/bursts.py
 
+# MISMATCH
+# Regulation with 30 mismatch samples at tt and ss_hot, drawn with a seed that CI does not use.
+# Too long for CI; it rewrites doc/mismatch.rst.
+MISMATCH_SEED := 7
+
+mismatch: cosim layout probes
+	signoff sim signoff/ldo.toml regulation --corner tt,ss_hot --samples 30 --seed $(MISMATCH_SEED) \
+	  --out build/mismatch > build/mismatch.log 2>&1 || { tail -5 build/mismatch.log; exit 1; }
+	$(PYTHON) scripts/mismatch.py build/mismatch/spec/values.csv --corner tt --corner ss_hot --samples 30 \
+	  --seed $(MISMATCH_SEED)
+
 # DATASHEET
 # The rows table, the curves and the README's table from the last signoff run of the LDO.
 DATASHEET_RUN ?= $(error name the run, for example DATASHEET_RUN="CI run of commit 1234abc")
@@ -111,4 +122,4 @@ test: cosim model layout probes
 clean:
 	rm -rf build
 
-.PHONY: all cosim model layout probes trial layout-png tables calsweep crossings bursts datasheet test clean
+.PHONY: all cosim model layout probes trial layout-png tables calsweep crossings bursts mismatch datasheet test clean

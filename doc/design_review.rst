@@ -478,3 +478,55 @@ on the right gives the run that shows each one today, on the extracted core.
        step is to be explained, not chosen. On the extracted core the bench refuses a step
        that rings on (tt 20 mA, both ff_cold loads) and finds no operating point at ss_cold.
      - ``stability`` at every corner: 16.3 deg (.ac) and 17.2 deg (step) at tt and 100 uA.
+   * - DR66
+     - A current-mode rate path (VOUT's capacitor into a class-AB common-gate input, mirrored
+       onto PG) at about 1 uA of bias is not low-impedance. Its input node moves no further
+       than VOUT (50 mV at 5 ns), so PG gets about 1.6 uA instead of 80 uA, and the path
+       reaches C·dV/dt only 10 ns into the edge with VOUT 208 mV down. Its mirror poles add
+       about 4 ns each.
+     - blocker
+     - Not built. The rate enters through voltage nodes or straight onto PG, and no
+       current-mode shape was among the three tried.
+     - The shapes' trial on ``load_step`` (design notes, Rate term shapes).
+   * - DR67
+     - The loop gain of a current-mode rate path leaves out its input conductance. Its
+       bandwidth is at most 7.4e6 rad/s at 1 uA, ten times below the crossover it was meant to
+       fix, so the phase margin stays near 5 to 12 deg at tt and 100 uA, and 45 deg would need
+       about 10.5 uA a side and 36 uA of ground current.
+     - blocker
+     - Not built. The small-signal zero comes from a capacitor, which needs no bias and has no
+       pole of its own.
+     - ``stability`` (.ac) at every corner.
+   * - DR68
+     - Mirrored rate outputs resting at 0.36 uA each with W·L of 1 um² leave 66 to 90 nA of
+       DC on PG at one sigma, against near-target limits of 8 and 14 nA at 100 uA, so VOUT
+       drifts to a boost threshold.
+     - serious
+     - Not built. No shape tried has a DC path from the rate term into PG.
+     - ``regulation`` with 10 mismatch samples (``vout_1ma_mismatch``); ``steady`` at 100 uA.
+   * - DR69
+     - A capacitor moves no net charge. PG must travel about 0.34 V on some 4.4 pF (1.5 pC)
+       between load levels, and a rate path alone would leave VOUT 375 mV low at ss_hot and
+       settle through the 61 nA near-target cap in about 25 us.
+     - serious
+     - Every shape tried pairs its rate term with a level path (the boosts, or stage-3 limits
+       lifted while the error is large) sized to 150 to 300 uA on PG.
+     - ``load_step`` at ss_hot (``undershoot_mv``, ``settle_up_us``).
+   * - DR70
+     - "Start to follow within 8 ns" leaves no margin. With t0 the start and k the pass
+       current's slope over the load's, the lost charge is 0.1·t0²·k/(k-1) pC, so t0 = 8 ns and
+       k = 2 lose 12.8 pC (256 mV), and k near 1 never closes the deficit.
+     - serious
+     - ``load_step`` prints t0 and k of both edges from the pass device's and the sink's drain
+       currents (``t0_up_ns``, ``k_up``, ``t0_down_ns``, ``k_down``, ``measure.py response``).
+       The budget is t0 at most 6 ns with k at least 1.5 (undershoot) and 1.8 (overshoot).
+     - ``load_step`` at every corner. Today's core at tt from 100 uA: t0 9.3 ns and k 2.2 on
+       the light-to-heavy edge, 1.1 ns and 1.00 on the reverse one, where the pass current
+       falls with its own drain voltage while PG lags.
+   * - DR71
+     - At ss_hot VOUT rests 13 mV low at 1 mA (0.887 V), so mismatch has 5 mV of room. Of 30
+       samples drawn with seeds that CI does not use, 3 read below 0.882 V (lowest 0.881 V); at
+       tt all 30 hold (0.892 to 0.907 V). The locked mismatch row runs at tt only.
+     - serious
+     - Open. The rest point's systematic error at 1.08 V and 85 C is to be found and reduced.
+     - ``make mismatch``: ``regulation`` with 30 samples at tt and ss_hot, outside CI.
