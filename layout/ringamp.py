@@ -37,7 +37,6 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
 # PLAN (um)
-ROW_WIDTH = 82.0       # about the three MIM capacitors side by side
 UNIT_GAP = 0.6
 PITCH = 0.5            # Metal3 drops of a unit
 TRACK_PITCH = 0.7      # Metal2 tracks, wider than the minimum to cut their coupling
@@ -53,6 +52,23 @@ CMIM = "cap_cmim"
 WIRE_ESTIMATES = {"cparasitic", "rparasitic"}
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 BIAS = {"NB", "PB"}    # steady gate lines, whose length costs no speed
+
+# ROWS
+# From the bottom, each row left to right. A row holds the NMOS and PMOS halves of a stage over
+# one channel, so its nets stay short; the capacitors share the top row. A name of a matched
+# group's first device places the whole group.
+ROWS = [
+    ["xm1t", "xm1a", "xm1c"],
+    ["xm2d", "xm2ns", "xm2ps", "xm2nn", "xm2pn", "xm2np", "xm2pp", "xm3p", "xmplim", "xm3c", "xmdamp", "xm3n",
+     "xmupcap"],
+    ["xmuplim", "xmdndiode", "xmupdiode", "xmdnlim", "xmdncap"],
+    ["xmlt", "xmlin", "xmlb", "xmla", "xmldown", "xmlip", "xmld", "xmlc", "xmlen"],
+    ["xrfade", "xmlsc", "xmlrest", "xmht", "xmhb", "xmha", "xmhin", "xmhd", "xmhip", "xmhc", "xmhup"],
+    ["xmfloor", "xmsense", "xmcopyp", "xmcopy", "xmdiode"],
+    ["xrsoft", "xmsdis", "xmsen_n"],
+    ["xmsen_p", "xmoff"],
+    ["xcfade", "xcdamp", "xcsoft"],
+]
 
 # MATCHED GROUPS
 # Stage 1 in common centroid: each device is split into two parallel halves, with a dummy at
@@ -363,70 +379,22 @@ def place_row(units):
     return placed, segments, x - UNIT_GAP
 
 
-def arrange(units, first):
-    """The cost (sum of squared spans of the signal nets) and the units of a paragraph with the well
-    kind FIRST leading, its blocks swapped within each kind while that shortens the nets."""
+def rows_of(ordered):
+    """The units of ROWS, row by row, each name standing for its device or matched group."""
     blocks = {}
-    for unit in units:
-        if unit.well != "cap":
-            blocks.setdefault(unit.block, []).append(unit)
-    second = "pmos" if first == "nmos" else "nmos"
-    kinds = [[b for b in blocks.values() if well_of(b[0]) == kind] for kind in (first, second)]
-
-    def length(groups):
-        spans = {}
-        for unit, x in place_row([unit for group in groups for block in group for unit in block])[0]:
-            for net, dx, _ in unit.drops:
-                if net not in SUPPLY.values() and net not in BIAS:
-                    spans.setdefault(net, []).append(x + dx)
-        return sum((max(xs) - min(xs)) ** 2 for xs in spans.values())
-
-    best, better = length(kinds), True
-    while better:
-        better = False
-        for group in kinds:
-            for i in range(len(group)):
-                for j in range(i + 1, len(group)):
-                    group[i], group[j] = group[j], group[i]
-                    trial = length(kinds)
-                    if trial < best - 1e-6:
-                        best, better = trial, True
-                    else:
-                        group[i], group[j] = group[j], group[i]
-    return best, [unit for group in kinds for block in group for unit in block]
-
-
-def shortest(units):
-    """The paragraph in whichever well order gives it the shorter signal nets."""
-    return min((arrange(units, first) for first in ("nmos", "pmos")), key=lambda found: found[0])[1]
-
-
-def plan_rows(ordered):
-    # Rows fill paragraph by paragraph in schematic order, so the NMOS and PMOS halves of a
-    # stage share one channel. A paragraph that fits in a row is not split.
-    paragraphs = {}
-    for paragraph, unit in ordered:
-        paragraphs.setdefault(paragraph, []).append(unit)
-    rows, current, caps = [], [], []
-    for units in paragraphs.values():
-        caps += [unit for unit in units if unit.well == "cap"]
-        sequence = shortest(units)
-        if current and place_row(current + sequence)[2] > ROW_WIDTH >= place_row(sequence)[2]:
-            rows.append(current)
-            current = []
-        for unit in sequence:
-            if current and place_row(current + [unit])[2] > ROW_WIDTH:
-                rows.append(current)
-                current = []
-            current.append(unit)
-    rows.append(current)
-    caprow = []
-    for unit in caps:
-        if caprow and place_row(caprow + [unit])[2] > ROW_WIDTH:
-            rows.append(caprow)
-            caprow = []
-        caprow.append(unit)
-    return rows + ([caprow] if caprow else [])
+    for _, unit in ordered:
+        blocks.setdefault(unit.block, []).append(unit)
+    rows = []
+    for names in ROWS:
+        row = []
+        for name in names:
+            if name not in blocks:
+                raise SystemExit(f"ROWS: {name} is not a device of the schematic, or is placed twice")
+            row += blocks.pop(name)
+        rows.append(row)
+    if blocks:
+        raise SystemExit(f"ROWS: no place for {', '.join(sorted(blocks))}")
+    return rows
 
 
 def track_order(nets, conflicts):
@@ -451,7 +419,7 @@ def label(cell, net, pin, text, x0, y0, x1, y1):
 
 def draw(ports, ordered, kit):
     top = gdstk.Cell(CELL)
-    placed = [place_row(units) for units in plan_rows(ordered)]
+    placed = [place_row(units) for units in rows_of(ordered)]
 
     # CHANNEL NETS
     channel_nets, channel_x = [], []
