@@ -520,9 +520,10 @@ on the right gives the run that shows each one today, on the extracted core.
      - ``load_step`` prints t0 and k of both edges from the pass device's and the sink's drain
        currents (``t0_up_ns``, ``k_up``, ``t0_down_ns``, ``k_down``, ``measure.py response``).
        The budget is t0 at most 6 ns with k at least 1.5 (undershoot) and 1.8 (overshoot).
-     - ``load_step`` at every corner. Today's core at tt from 100 uA: t0 9.3 ns and k 2.2 on
-       the light-to-heavy edge, 1.1 ns and 1.00 on the reverse one, where the pass current
-       falls with its own drain voltage while PG lags.
+     - ``load_step`` at every corner. The drawn core before the rate term, at tt from 100 uA:
+       t0 10.4 ns and k 2.6 on the light-to-heavy edge, 1.5 ns and 1.01 on the reverse one,
+       where the pass current follows the falling load only through its own drain voltage
+       while PG lags (``signoff sim`` of ``load_step`` at tt on 1c796f2).
    * - DR71
      - At ss_hot VOUT rests 13 mV low at 1 mA (0.887 V), so mismatch has 5 mV of room. Of 30
        samples drawn with seeds that CI does not use, 3 read below 0.882 V (lowest 0.881 V); at

@@ -230,11 +230,12 @@ def delay(time, out, gate, reference, band, direction, slew, span):
 
 
 def response(time, current, load, reference, edge, figure):
-    """Start and slope of a current that answers a load ramp of edge seconds from reference. The
-    load's step is its change over the ramp. The start t0 is the line through the current's 2 %
-    and 10 % crossings of that step, taken back to no change; k is the load's change at the
-    catch-up, where the current's change first equals the load's, over the change of a current
-    with the ramp's mean slope from t0 to that point."""
+    """Start t0 (ns) and slope ratio k of the delayed ramp that stands for a current answering a
+    load ramp of edge seconds from reference. The charge that the current loses against the load
+    is summed from reference, and the catch-up t1 is where that sum peaks (VOUT's extreme) within
+    two edges. A current that starts t0 after the load and then moves k times as fast catches up
+    at t1 = k·t0/(k - 1) having lost s·t0·t1/2 at the ramp's mean slope s, so t0 and k are taken
+    from the measured t1 and charge."""
     if edge <= 0:
         raise MeasureError("--edge must be positive")
     base = value_at(time, current, reference, "--ref")
@@ -243,20 +244,20 @@ def response(time, current, load, reference, edge, figure):
     if abs(step) <= 1e-3 * max(abs(load_base), 1e-6):
         raise MeasureError(f"the load moves {step:g} A over the ramp: no step to answer")
     sign = 1.0 if step > 0 else -1.0
-    size = abs(step)
-    moved = sign * (current - base)
-    first = first_crossing(time, moved, reference, 0.02 * size, 1.0)
-    second = None if first is None else first_crossing(time, moved, first, 0.10 * size, 1.0)
-    if second is None:
-        raise MeasureError("the current never moves 10 % of the step the load's way after --ref")
-    start = first - (second - first) * 0.02 / 0.08
-    caught = first_crossing(time, moved - sign * (load - load_base), first, 0.0, 1.0)
-    if caught is None:
-        raise MeasureError("the current never catches up with the load's change")
+    times, deficit = window(time, sign * (load - load_base) - sign * (current - base), reference,
+                            reference + 2 * edge, ("--ref", "--ref + 2 * --edge"))
+    lost = np.concatenate(([0.0], np.cumsum(np.diff(times) * (deficit[1:] + deficit[:-1]) / 2)))
+    peak = int(np.argmax(lost))
+    if peak == lost.size - 1:
+        raise MeasureError("the current has not caught up with the load's change two edges after --ref")
+    charge, span = lost[peak], times[peak] - reference
+    start = 2 * charge / (abs(step) / edge * span) if span > 0 else 0.0
+    if not 0 < start < span:
+        raise MeasureError(f"the lost charge {charge:g} C does not fit a delayed ramp that catches up "
+                           f"{span * 1e9:g} ns after --ref")
     if figure == "t0":
-        return (start - reference) * 1e9
-    change = sign * (value_at(time, load, caught, "the catch-up") - load_base)
-    return change / (size / edge * (caught - start))
+        return start * 1e9
+    return span / (span - start)
 
 
 def phase_margin(frequency, loop):

@@ -526,7 +526,7 @@ def response_case(tmp_path, start_ns, k, step, cap=1.0, late_wobble=0.0):
     load = np.clip((time - 10e-9) / 100e-9, 0, 1) * size
     moved = np.maximum(k * size / 100e-9 * (time - 10e-9 - start_ns * 1e-9), 0)
     moved = np.minimum(np.minimum(moved, load), cap * size)
-    current = 1e-4 + np.sign(step) * moved + late_wobble * np.sin(time / 3e-9) * (time > 150e-9)
+    current = 1e-4 + np.sign(step) * moved + late_wobble * np.sin(time / 3e-9) * (time > 220e-9)
     if step < 0:
         current = current - step
     sink = 1e-4 + np.sign(step) * load - min(step, 0)
@@ -560,8 +560,11 @@ def test_response_fails_when_the_current_moves_the_other_way(capsys, tmp_path):
 
 
 def test_response_slow_current_catches_up_after_the_ramp(capsys, tmp_path):
+    # Starts 5 ns late at 0.9 of the load's slope and meets the flat load at 116.1 ns: the
+    # charge lost is 1055.6 ns times the slope, so t0 = 2 * 1055.6 / 116.1 and k = 116.1 / (116.1 - t0).
     path = response_case(tmp_path, 5.0, 0.9, 19.9e-3)
-    assert value_of(capsys, *response_args(path, "k")) == pytest.approx(0.9, rel=0.01)
+    assert value_of(capsys, *response_args(path, "t0")) == pytest.approx(18.18, rel=0.01)
+    assert value_of(capsys, *response_args(path, "k")) == pytest.approx(1.186, rel=0.01)
 
 
 def test_response_fails_when_the_current_never_catches_up(capsys, tmp_path):
