@@ -616,3 +616,66 @@ signoff/ldo.toml model`` and from the bench's decks run again in their folders.
   the fault check counted no catch (faults check of the CI run of 1005efd). The row is now held
   at tt, where the bench reads 25 with the slip, and the bench still prints the ratio at every
   corner.
+
+DC level at ss_hot
+------------------
+
+At ss_hot VOUT rested 11 to 12 mV low at every load (0.8899 V at 100 uA, 0.8887 V at 1 mA and
+0.8878 V at 20 mA, ``regulation`` on the extracted core of 738fc66), against 3.6 to 3.8 mV at
+tt. The deck run again with the stage-1 and stage-2 nodes saved shows the cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1 mA
+     - VD
+     - V1
+     - VD - V1
+     - VOUT error
+     - Gain VD - V1 over the error
+   * - tt
+     - 0.799 V
+     - 0.730 V
+     - 69 mV
+     - -3.8 mV
+     - 18
+   * - ss_hot
+     - 0.663 V
+     - 0.585 V
+     - 77 mV
+     - -11.3 mV
+     - 6.8
+
+The loop rests with V1 at the dead zone's lower (N) edge, and that edge lay some 70 mV below
+the mirror's diode VD, because the stage-2 input devices (xm2pp and xm2np, W/L 2) ran at half
+the mirror's current density for CSI_P and the N edge lies n·Ut·ln 6 below the P edge. Stage 1
+then needs an input error of (VD - V1)/A1 to hold V1 there. At 1.08 V and 85 C the pair's
+drain sat only 0.1 V above its tail, so A1 fell to about 7 and the error tripled.
+
+We widened the stage-2 input devices and their replica copies (xmrd and the six-fold xmcp) so
+that the N edge moves up to VD at the same gate area. Runs of ``regulation`` on the schematic
+with the extraction's wiring (``make trial``), VOUT at 1 mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage-2 input, W/L
+     - tt
+     - ss_hot
+     - Codes (tt, ss_hot)
+   * - 2u/1u (as drawn, extracted core)
+     - 0.8962 V
+     - 0.8887 V
+     - 18, 24
+   * - 6u/0.4u
+     - 0.9029 V
+     - 0.9031 V
+     - 15, 24
+   * - 4u/0.5u (kept)
+     - 0.9013 V
+     - 0.9028 V
+     - 19, 24
+
+With W/L 8 the rest point lies within 3 mV of 0.9 V at both corners at 1 mA (0.9005 to 0.9048 V
+over the three loads), V1 sits higher, and the pair keeps more drain headroom at 1.08 V. The
+spread over 30 mismatch samples is in doc/mismatch.rst (``make mismatch``).

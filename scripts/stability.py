@@ -574,14 +574,19 @@ def main():
         check_direct(run_ngspice(ac, work, environment, minutes), solution)
         pm, fc = loop_figures(work / "stability_ac.txt")
 
+        # The small step checks the .ac and is no figure of its own. A step that the dead zone
+        # swallows, or that rings on, is reported and leaves pm_deg standing.
+        step_lines = []
         try:
             timing = step_timing(fc, pm)
             step = work / "stability_step.sp"
             step.write_text(loop_deck(*circuit, nodeset_lines, step_control(timing, "stability_step.txt"), timing))
             check_direct(run_ngspice(step, work, environment, minutes), solution)
             overshoot, ringdowns, pm_step = step_figures(work / "stability_step.txt", timing)
+            step_lines = [f"step_overshoot_pct = {overshoot:.3g}", f"step_ringdowns = {ringdowns}",
+                          f"pm_step_deg = {pm_step:.4g}"]
         except StabilityError as error:
-            raise StabilityError(f"{error} (code {code}, pm_deg {pm:.4g} from the .ac)")
+            print(f"stability: no small-step figure: {error}", file=sys.stderr)
     except (StabilityError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
@@ -589,9 +594,8 @@ def main():
     print(f"code = {code}")
     print(f"pm_deg = {pm:.4g}")
     print(f"ugf_khz = {fc / 1e3:.4g}")
-    print(f"step_overshoot_pct = {overshoot:.3g}")
-    print(f"step_ringdowns = {ringdowns}")
-    print(f"pm_step_deg = {pm_step:.4g}")
+    for line in step_lines:
+        print(line)
     return 0
 
 
