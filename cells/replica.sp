@@ -2,7 +2,7 @@
 
 * P EDGE
 * A diode copy of the CSI_P input at CSI_P's starving current, so VR sits where V1 trips CSI_P.
-xmrd VR VR VDD VDD sg13_lv_pmos w=2u l=1u ng=1         ; same as xm2pp
+xmrd VR VR VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1        ; same as xm2pp
 xmrs VR CAL rs VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; power switch
 xmrt rs NB VSS VSS sg13_lv_nmos w=1u l=8u ng=1         ; same as xm2ps, 0.25 uA
 xmrh VR CAL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; holds VR at VDD while idle, so the copy below is off
@@ -10,7 +10,7 @@ xmrh VR CAL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; holds VR at VDD while i
 * CSI_N COPY
 * The input is six times the main one, so the copy trips at VR when the main N edge lies
 * n.Ut.ln 6 below the P edge.
-xmcp VGR VR VDD VDD sg13_lv_pmos w=12u l=1u ng=6        ; 6 x xm2np
+xmcp VGR VR VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6       ; 6 x xm2np
 xmcn VGR VR cs VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xmcs cs VDZ VSS VSS sg13_lv_nmos w=4u l=2u ng=4        ; 4 x I_DZ, as in the main CSI_N
 

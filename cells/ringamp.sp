@@ -11,10 +11,10 @@ xm1t ns NB VSS VSS sg13_lv_nmos w=8u l=4u ng=8         ; 8 bias units, 4 uA tail
 * STAGE 2
 * Both inverters are starved from VSS, so both switching points hang from VDD as V1 does.
 * CSI_P has a fixed starving current and CSI_N the DAC's, so the code sets the gap.
-xm2pp VGP V1 VDD VDD sg13_lv_pmos w=2u l=1u ng=1       ; same density as the mirror, trips near VD
+xm2pp VGP V1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1     ; W/L 8, so the N edge and the rest point of V1 lie near VD
 xm2pn VGP V1 sp VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm2ps sp NB VSS VSS sg13_lv_nmos w=1u l=8u ng=1         ; half a bias unit, 0.25 uA
-xm2np VGN V1 VDD VDD sg13_lv_pmos w=2u l=1u ng=1       ; copy of xm2pp
+xm2np VGN V1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1     ; copy of xm2pp
 xm2nn VGN V1 sn VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xm2ns sn VDZ VSS VSS sg13_lv_nmos w=4u l=2u ng=4       ; 4 x I_DZ
 xm2d VDZ VDZ VSS VSS sg13_lv_nmos w=1u l=2u ng=1       ; DAC diode
@@ -24,9 +24,9 @@ xm2d VDZ VDZ VSS VSS sg13_lv_nmos w=1u l=2u ng=1       ; DAC diode
 * The limits next to PG are small copies of the near-target bias. A long device there holds
 * charge that keeps moving PG after its switch opens, so the long devices sit in the bias.
 xm3p pl VGP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; switch at the rail
-xmplim pc vpu pl VDD sg13_lv_pmos w=0.3u l=2u ng=1     ; copy of xmupdiode
-xm3c PG PG pc VDD sg13_lv_pmos w=24u l=0.13u ng=6       ; clamp, wide so PG reaches its light-load level at ss_hot
-xmdamp PG vnd nf VSS sg13_lv_nmos w=0.3u l=2u ng=1     ; copy of xmdndiode
+xmplim pc vpu pl VDD sg13_lv_pmos w=4.8u l=2u ng=2     ; 16 x xmupdiode, for xcf's Miller load on PG
+xm3c PG PG pc VDD sg13_lv_pmos w=96u l=0.13u ng=24      ; clamp, 1:12.5 of MPASS, so the pull-up keeps its strength near light load
+xmdamp PG vnd nf VSS sg13_lv_nmos w=4.8u l=2u ng=2     ; 16 x xmdndiode, as xmplim
 xm3n nf VGN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; switch at the rail
 
 * NEAR-TARGET BIAS
@@ -40,32 +40,39 @@ xmupcap upc NB VSS VSS sg13_lv_nmos w=0.3u l=15u ng=1     ; 61 nA cap at tt, 65 
 
 * BOOST
 * Two small comparators with a built-in offset tell a large error from the small ones that the
-* dead zone settles. Below VREF - 25 mV (n.Ut.ln2) PG is pulled down hard, above VREF + 45 mV
-* (n.Ut.ln4) it is pulled up to the clamp. The 70 mV between them keeps the two boosts from
-* answering each other at 1 to 2 mA. The gain of V1 makes it useless for this.
+* dead zone settles. About n.Ut.ln2 below VREF PG is pulled down hard, and as far above it PG is
+* pulled up to the clamp. The rate capacitor damps each burst, so the boosts no longer answer
+* each other at middle loads with the narrower gap between them. The gain of V1 makes it
+* useless for this.
 xmla lad VOUT lt VSS sg13_lv_nmos w=2u l=2u ng=2        ; 2:1 against xmlb sets the offset
 xmlb lo VREFS lt VSS sg13_lv_nmos w=1u l=2u ng=1
 xmlc lad lad VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 xmld lo lad VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 xmlt lt NB VSS VSS sg13_lv_nmos w=4u l=4u ng=4         ; four bias units, 2 uA, for the decision delay at ss
 xmlen lsup PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1    ; open until the bias runs, so no boost at start-up
-xmlip lon lo lsup VDD sg13_lv_pmos w=3u l=0.13u ng=1    ; lo falls only to the tail node, so a PMOS stage follows
-xmlin lon NB VSS VSS sg13_lv_nmos w=4u l=4u ng=4       ; 2 uA, so the boost lets go within a few ns; flows only while it is on
-xmldown PG lon ldn VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; L-H boost
+xmlip lon lo lsup VDD sg13_lv_pmos w=1.5u l=0.13u ng=1    ; lo falls only to the tail node, so a PMOS stage follows
+xmlin lon NB VSS VSS sg13_lv_nmos w=4u l=2u ng=4       ; 4 uA, so the boost lets go within 2 ns, a third of xmlen; flows only while it is on
+xmldown PG lon ldn VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; L-H boost, 56 uA at ss_hot to 280 uA at ff_cold with xmlsc
 
-xmlsc ldn fade VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 ; fades at heavy load, as VDAMPP falls with the load
-xmlrest ldn NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1     ; one bias unit, 0.5 uA, so a slow heavy ramp still recovers
+xmlsc ldn fade VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; fades at heavy load, as VDAMPP falls with the load
+xmlrest ldn NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2     ; 16 uA, so PG keeps up with the ramp at heavy load
 xrfade VDAMPP fade VSS rhigh w=0.5u l=18.5u b=0        ; 50 kOhm and 1 pF, 50 ns, so the boost keeps its strength into a step
 xcfade fade VSS cap_cmim w=25.8u l=25.8u
 
-xmha had VOUT ht VSS sg13_lv_nmos w=1u l=2u ng=1        ; 1:4 against xmhb sets the offset
-xmhb hi VREFS ht VSS sg13_lv_nmos w=4u l=2u ng=4
+xmha had VOUT ht VSS sg13_lv_nmos w=1u l=2u ng=1        ; 1:2 against xmhb sets the offset
+xmhb hi VREFS ht VSS sg13_lv_nmos w=2u l=2u ng=2
 xmhc had had VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 xmhd hi had VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 xmht ht NB VSS VSS sg13_lv_nmos w=4u l=4u ng=4         ; four bias units, 2 uA, so the boost lets go in time
 xmhip hin hi VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmhin hin NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1       ; 0.5 uA at rest, so the boost turns on within a few ns
-xmhup pc hin VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1  ; H-L boost, half width against the wide clamp, stops at the clamp
+xmhin hin NB VSS VSS sg13_lv_nmos w=3u l=4u ng=3       ; 1.5 uA at rest, so the boost turns on within a few ns
+xmhup pc hin VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1  ; H-L boost, stops at the clamp
+
+* RATE TERM
+* MIM from VOUT onto PG. With the gate's own Cgd it makes the pass device nearly diode-connected
+* above a few MHz, so the loop crosses over as one integrator. The bottom plate sits on VOUT,
+* where its load does not matter.
+xcf PG VOUT cap_cmim w=63.2u l=63.2u                   ; 6 pF, top plate on PG
 
 * LOAD SENSE
 xmsense VDAMP PG VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; 1:300 of MPASS

@@ -531,3 +531,79 @@ on the right gives the run that shows each one today, on the extracted core.
      - serious
      - Open. The rest point's systematic error at 1.08 V and 85 C is to be found and reduced.
      - ``make mismatch``: ``regulation`` with 30 samples at tt and ss_hot, outside CI.
+
+Review of the rate term
+-----------------------
+
+The rate-term revision (doc/rate_term.rst) was read by one reviewer who had no part in choosing
+the shape and had only the specification, the plan of record and that revision, working by
+calculation. Its findings follow, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR72
+     - With C_F in place one boost burst moves VOUT by I_b·(t_release + τ_local)/C_eff, where
+       C_eff is C_F plus the gate's share (6.1 to 7.7 pF). At ff_cold the pull-down boost
+       carries about 280 uA, so a burst moves VOUT some 140 mV at 5 mA and 95 mV at 20 mA,
+       more than the 70 mV between the two trips, and the boosts relay. At ss_hot the same
+       burst moves only 28 mV, so trials at tt and ss_hot cannot show it.
+     - blocker
+     - Checked by runs at ff_cold before building on: ``steady`` at 2, 5 and 20 mA and
+       ``load_step`` from 100 uA, 1 mA and 5 mA on the extracted core.
+     - ``steady`` (``ripple_mid``, ``limit_cycle``) and ``load_step`` at ff_cold.
+   * - DR73
+     - At start-up VOUT slews at I_b/C_F (9 to 47 mV/ns) while the pull-down boost is on, so
+       the excess pass current at the trip is 0.5 to 2.3 mA instead of about 100 uA, and VOUT
+       can pass 0.95 V at ff_cold; the soft-start RC also starts at EN rather than at PG's
+       release.
+     - blocker
+     - Checked by ``startup`` at every corner; C_F also opposes VOUT's rise by turning the pass
+       device down as VOUT climbs.
+     - ``startup`` (``startup_peak``) at every corner.
+   * - DR74
+     - The near-target window changes with C_F. The no-cycle bound at 100 uA rises to about
+       0.9 uA, the tracking bound at 10 mA to about 173 nA (C_F charged at 24 mV/us), and a
+       limit scaled by 16 from the old 30 to 140 nA gives 0.5 to 2.2 uA, which can limit-cycle
+       at 100 uA and can fall short at 1.08 V, 10 mA and ss_hot.
+     - serious
+     - The limits follow the load sense as before, 16 times larger. Checked by the runs on the
+       right; a window table with C_F at every corner was not made.
+     - ``steady`` at 100 uA and 20 mA (``limit_cycle``), ``line_ramp`` at every corner.
+   * - DR75
+     - Crossing the dead zone now needs 9 mV × 7.2 pF of PG charge, fourteen times more than
+       before, so at a rest imbalance of 1 nA VOUT takes some 65 us to leave the edge where a
+       ramp left it, and the static line readings on the way up and down can differ by most of
+       the 10 mV row.
+     - serious
+     - No bleed added; the static line bench holds each level until settled and reads both
+       directions.
+     - ``line`` at every corner.
+   * - DR76
+     - The faster comparator stages add about 3 uA of rest current (17.6 uA at 100 uA and tt),
+       so the 12 uA stretch row is lost; a standing xmlrest current would take it past 25 uA.
+     - serious
+     - xmlrest is in series with xmldown and conducts only while the pull-down boost is fired.
+     - ``steady`` at 100 uA (``ground_current``) at every corner.
+   * - DR77
+     - The stage-2 inputs and their replica copies are still 2 um² a device against the plan's
+       15 um², so main against replica differ by about 2.8 mV at one sigma, about 11 % on the
+       gap current, which is beyond the 15 % stretch row at three sigma.
+     - minor
+     - Not changed in this revision; the binding rows move about 1.3 mV at VOUT.
+     - ``regulation`` with mismatch (``deadzone_mismatch``, ``vout_1ma_mismatch``) and
+       ``make mismatch``.
+
+Checked by the reviewer and found to hold: the local loop through C_F and the pass device has
+one pole at α·gm/C_out and a right-half-plane zero gm/C_F some 15 times higher at every load, so
+it cannot ring on its own; the main loop's crossover at rest lies some 60 times below that pole,
+in line with the 101 and 111 deg of the .ac at tt; C_F is 6.0 pF with its bottom plate on VOUT;
+the charge per load edge is about 3.5 pC; C_F moves PG within about a nanosecond of an edge; the
+calibration code for a given gap does not move with the stage-2 resize; the soft start and the
+SAR finish within the enable time.

@@ -23,8 +23,9 @@ Pass device, an EKV law with mobility reduction and output conductance, source a
 
    I_{pass} = I_S \, \frac{(q_f^2 - q_r^2)(1 + \lambda V_{SD})}{1 + 2\theta n U_T q_f}
 
-The gate sees ``pass_cgs`` to VDD (the pass device and the core's own PG node) and ``pass_cgd``
-to VOUT, and VOUT sees ``cout`` and ``pass_cdb``.
+The gate sees ``pass_cgs`` to VDD (the pass device and the core's own PG node), ``pass_cgd``
+to VOUT and the core's rate capacitor ``rate_cap`` to VOUT, and VOUT sees ``cout`` and
+``pass_cdb``.
 
 Stage 1, a tanh transconductor with its tail current into its output resistance and capacitance,
 V1 counted from its rest level:
@@ -93,9 +94,12 @@ block runs. The light and heavy gate levels are the PG voltages at which the pas
    * - pass_cgd, pass_cdb
      - pass_ac.sp: 1 MHz drive on VOUT at the light gate level
      - PG current, and VOUT current less the PG share
+   * - rate_cap
+     - amp_ac.sp: 1 MHz drive on VOUT with PG held at the light gate level
+     - PG current of the core
    * - pass_cgs
      - pass_ac.sp and amp_ac.sp: 1 MHz drive on PG at the light gate level
-     - gate admittance of the pass device and of the core, less pass_cgd
+     - gate admittance of the pass device and of the core, less pass_cgd and rate_cap
    * - cout
      - cout.sp: the output capacitor at 1 MHz
      - admittance

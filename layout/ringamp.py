@@ -55,15 +55,18 @@ BIAS = {"NB", "PB"}    # steady gate lines, whose length costs no speed
 
 # ROWS
 # From the bottom, each row left to right. A row holds the NMOS and PMOS halves of a stage over
-# one channel, so its nets stay short; the capacitors share the top row. A name of a matched
+# one channel, so its nets stay short. The boosts and the rate capacitor sit right above the
+# stage-3 row, so the fast path into PG is a few rows of trunk; the near-target bias, the sense
+# and the start-up rows follow, and the slow capacitors take the top row. A name of a matched
 # group's first device places the whole group.
 ROWS = [
     ["xm1t", "xm1a", "xm1c"],
     ["xm2d", "xm2ns", "xm2ps", "xm2nn", "xm2pn", "xm2np", "xm2pp", "xm3p", "xmplim", "xm3c", "xmdamp", "xm3n",
      "xmupcap"],
-    ["xmuplim", "xmdndiode", "xmupdiode", "xmdnlim", "xmdncap"],
     ["xmlt", "xmlin", "xmlb", "xmla", "xmldown", "xmlip", "xmld", "xmlc", "xmlen"],
     ["xrfade", "xmlsc", "xmlrest", "xmht", "xmhb", "xmha", "xmhin", "xmhd", "xmhip", "xmhc", "xmhup"],
+    ["xcf"],
+    ["xmuplim", "xmdndiode", "xmupdiode", "xmdnlim", "xmdncap"],
     ["xmfloor", "xmsense", "xmcopyp", "xmcopy", "xmdiode"],
     ["xrsoft", "xmsdis", "xmsen_n"],
     ["xmsen_p", "xmoff"],

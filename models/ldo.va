@@ -61,6 +61,7 @@ module ldo_model(VDD, VSS, VREF, VOUT, pg);
 
     // OUTPUT
     parameter real cout = 5e-11 from (0:inf);
+    parameter real rate_cap = 0 from [0:inf);        // rate term, VOUT to PG
 
     analog function real softplus;
         input x;
@@ -93,6 +94,9 @@ module ldo_model(VDD, VSS, VREF, VOUT, pg);
         I(VOUT, pg) <+ pass_cgd * ddt(V(VOUT, pg));
         I(VDD, VOUT) <+ pass_cdb * ddt(V(VDD, VOUT));
         I(VOUT, VSS) <+ cout * ddt(V(VOUT, VSS));
+
+        // RATE TERM
+        I(VOUT, pg) <+ rate_cap * ddt(V(VOUT, pg));
 
         // STAGE 1
         error = V(VOUT, VREF) - vos1;

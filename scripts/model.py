@@ -237,9 +237,10 @@ def amplifier_tran_deck(header, netlist, code, level, points, end, name, title, 
 
 
 def amplifier_ac_deck(header, netlist, code, pg_light):
-    lines = [AC_SWEEP, "wrdata amp_ac.txt i(vpg)"]
+    lines = [AC_SWEEP, "wrdata amp_ac.txt i(vpg)", "alter vpg ac=0", "alter vvout ac=1", AC_SWEEP,
+             "wrdata amp_ac_vout.txt i(vpg)"]
     return "\n".join([*preamble("model bench: ring amplifier, capacitance at PG", header, netlist),
-                      *amplifier_lines(code), f"vpg pg 0 dc {pg_light:.9g} ac 1", f"vvout vout 0 dc {VREF}", "",
+                      *amplifier_lines(code), f"vpg pg 0 dc {pg_light:.9g} ac 1", f"vvout vout 0 dc {VREF} ac 0", "",
                       *control(lines)])
 
 
@@ -597,7 +598,10 @@ def extract(work, header, netlist, environment, vdd, code, ut):
     # AMPLIFIER, CAPACITANCE AT PG
     run_ngspice(work / "amp_ac.sp", amplifier_ac_deck(header, netlist, code, pg_light), environment)
     amplifier_gate = -complex_value(work / "amp_ac.txt", "i(vpg)").imag / omega
-    parameters["pass_cgs"] = pass_gate + amplifier_gate - parameters["pass_cgd"]
+    parameters["rate_cap"] = complex_value(work / "amp_ac_vout.txt", "i(vpg)").imag / omega
+    if parameters["rate_cap"] < 0:
+        raise ModelError(f"the core couples VOUT onto PG with {parameters['rate_cap']:.3g} F")
+    parameters["pass_cgs"] = pass_gate + amplifier_gate - parameters["pass_cgd"] - parameters["rate_cap"]
 
     # AMPLIFIER, TIMING
     # Each boost is timed as it fires on the parabola of a load edge and as it lets go when
