@@ -679,3 +679,71 @@ with the extraction's wiring (``make trial``), VOUT at 1 mA:
 With W/L 8 the rest point lies within 3 mV of 0.9 V at both corners at 1 mA (0.9005 to 0.9048 V
 over the three loads), V1 sits higher, and the pair keeps more drain headroom at 1.08 V. The
 spread over 30 mismatch samples is in doc/mismatch.rst (``make mismatch``).
+
+Rate term shapes
+----------------
+
+Three shapes of the rate term were tried side by side, each on the ring amplifier's schematic
+with the extraction's wiring capacitance on the nets it shares with the drawn core of 738fc66
+(``make trial``), each by ``signoff sim`` of one bench at a time. The baseline, today's core on
+that schematic, gave 341 mV undershoot and 290 mV overshoot at tt with settling of 0.33 and
+1.95 us, and 15.6 deg from the .ac at tt and 100 uA.
+
+Capacitor from VOUT onto PG (chosen)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A kit MIM capacitor from VOUT onto PG with the boosts resized. C_F was first chosen from the
+.ac of the stability decks, which it changes exactly because it adds no DC path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_F (pF)
+     - 0.25
+     - 0.5
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - Margin at 20 mA, tt (deg)
+     - -26
+     - -15
+     - 13
+     - 62
+     - 109, three crossings
+     - 111
+     - 109
+   * - Margin at 100 uA, tt (deg)
+     - 46
+     - 72
+     - 133
+     - 109
+     - 
+     - 101
+     - 99
+
+4 pF is the smallest value with one crossover at 20 mA; 6 pF was taken later to soften each
+boost burst on VOUT. Attempts, undershoot and overshoot from 100 uA in mV with the settling
+times up and down in us:
+
+- 4 pF with stronger boosts: tt 176 and 156 (3.04 and 2.76 us, VOUT started 15 mV low and the
+  boost drove it to 1.115 V after the undershoot), ss_hot 186 and 202.
+- Near-target limits 8 times larger, clamp 48u, xmlin 8 uA, xmhin 1.5 uA: tt 196 and 180 (0.79
+  and 2.02 us), ss_hot 260 and 167.
+- xmplim 16 times, xmlin 4 uA, xmlrest 16 uA: tt 186 and 180 (0.24 and 1.15 us), ss_hot 212 and
+  168.
+- Clamp 96u, pull-up pair 1:3: tt 185 and 188.
+- Pull-up pair 1:2: tt 185 and 158, ss_hot 214 and 131.
+- A pull-up fed through a PMOS gated by VDAMP: tt overshoot 248 mV, dropped.
+- C_F of 6 pF: tt 178 and 159, ss_hot 207 and 137.
+- xmdamp 16 times as xmplim: tt 178 and 161 (0.30 and 0.42 us), ss_hot 207 and 134 (0.83 and
+  0.37 us). This is the circuit built, with the stage-2 inputs of the DC-level note.
+
+Final matrix of this shape on the trial schematic: undershoot 151 to 207 mV and overshoot 134 to
+182 mV from 100 uA over tt, ss_hot, ff_hot and ff_cold, at most 157 mV and 100 mV from 1 mA,
+settling within 0.83 us; steady at 5 and 20 mA at most 3.7 mV peak to peak with no relay at
+ff_cold; 14.8 uA of ground current at 100 uA and tt; .ac margins of 98.5 to 107.3 deg at tt and
+ff_cold. The start-up peak at ff_hot stayed at 1.311 V: the soft-started reference runs ahead of
+VOUT 0.11 us after EN, the pull-down boost fires with about 310 uA at its light-load strength and
+holds some 30 ns past the crossing, and through C_F that leaves 3.6 mA of excess pass current.

@@ -616,6 +616,8 @@ def extract(work, header, netlist, environment, vdd, code, ut):
                                                                  table, f"{key} boost timing"), environment)
         time, vout_t, v1_t, _, current = columns(work / table, "time",
                                                  ["v(vout)", "v(xringamp.v1)", "v(xringamp.vdamp)", "i(vpg)"])
+        # The rate capacitor's own current is the model's rate_cap, not the boost's.
+        current = current - parameters["rate_cap"] * np.gradient(vout_t, time)
         boost = sign * (current - current[0])
         crossing = first_time(time, boost, full / 2, 1, f"the {key} boost current")
         parameters[f"boost_{key}_delay"] = fit_lag(time, vout_t, trip_level, sign, crossing)
