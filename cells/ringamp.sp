@@ -54,8 +54,9 @@ xmlip lon lo lsup VDD sg13_lv_pmos w=1.5u l=0.13u ng=1    ; lo falls only to the
 xmlin lon NB VSS VSS sg13_lv_nmos w=4u l=2u ng=4       ; 4 uA, so the boost lets go within 2 ns, a third of xmlen; flows only while it is on
 xmldown PG lon ldn VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; L-H boost, 56 uA at ss_hot to 280 uA at ff_cold with xmlsc
 
-xmlsc ldn fade VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; fades at heavy load, as VDAMPP falls with the load
-xmlrest ldn NB VSS VSS sg13_lv_nmos w=8u l=1u ng=2     ; 16 uA, so PG keeps up with the ramp at heavy load
+xmlsc ldn fade lsoft VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; fades at heavy load, as VDAMPP falls with the load
+xmlrest ldn NB lsoft VSS sg13_lv_nmos w=8u l=1u ng=2   ; 16 uA, so PG keeps up with the ramp at heavy load
+xmlsoft lsoft VREFS VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; follows the soft start, so the boost can't outrun VOUT's first rise
 xrfade VDAMPP fade VSS rhigh w=0.5u l=18.5u b=0        ; 50 kOhm and 1 pF, 50 ns, so the boost keeps its strength into a step
 xcfade fade VSS cap_cmim w=25.8u l=25.8u
 

@@ -747,3 +747,32 @@ ff_cold; 14.8 uA of ground current at 100 uA and tt; .ac margins of 98.5 to 107.
 ff_cold. The start-up peak at ff_hot stayed at 1.311 V: the soft-started reference runs ahead of
 VOUT 0.11 us after EN, the pull-down boost fires with about 310 uA at its light-load strength and
 holds some 30 ns past the crossing, and through C_F that leaves 3.6 mA of excess pass current.
+
+Rate into stage 2, no boosts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The boosts were removed (21 devices) and replaced by two rate kicks, small MIM capacitors
+(0.45 and 0.6 pF) from VOUT into biased gates whose inverters drive the stage-3 gates and lift
+the near-target limits beside xmdamp and xmplim, with level lifts from V1 (24 devices, 59 in
+the core). Attempts at tt, undershoot and overshoot from 100 uA in mV:
+
+- Kicks with a push on VGN, PMOS lifts and 200 fF from VOUT onto V1: 312 and 220, VOUT sat at
+  1.20 V at light load because the kick node floated while EN was low.
+- Kick node held low while EN is low: 310 and 259, the kick fired as the bias started.
+- Kick gate held at VDD while EN is low, pull-down level lift from VD: 118 and 250, VOUT stayed
+  190 mV high for microseconds after the fall.
+- Pull-up level lift as a bypass of xmplim: 138 and 127, a 9 mV limit cycle at 20 mA.
+- V1 capacitor removed, VGN push gated by V1: 146 and 255, a 290 to 360 mV relaxation at light
+  load after the fall.
+- Faster pull-down kick (150 fF), stronger level bypass: 277 and 259, VOUT fell to 0.39 V.
+- Kick back to 450 fF, graded pull-up level: 170 and 204; ss_hot 481 and 173.
+- NMOS lift on the kick node: 136 and 183; ss_hot 167 and 164.
+- Pull-up push joining VGP to VGN: 119 and 160; ss_hot 149 and 162 (the circuit of the matrix).
+
+Final matrix: undershoot 118 to 148 mV from 100 uA, overshoot 160 to 207 mV (ff_hot over the
+row), no settling figure at ff_cold and after the fall at ff_hot, where the two level lifts relay
+with 43 mV and a 420 ns period; steady cycles of 1.3 and 2.2 mV at tt and 15 to 17 mV at
+ff_cold, 80 mV peak to peak at ss_hot and 20 mA, where a 1 us load ramp is too slow for the kick
+and too fast for the level lift; 18.9 uA of ground current; .ac margins of 30.5 deg at tt and
+100 uA and negative at 20 mA and at ff_cold, because the kicks are off at rest and give the loop
+no zero. The kicks start late (t0 8.3 to 9.7 ns) but then move fast (k 6 to 12).

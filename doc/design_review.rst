@@ -429,10 +429,11 @@ on the right gives the run that shows each one today, on the extracted core.
        the boosts relayed at 5 mA and ff_cold (196 mV, 33 ns) and limit_cycle read 0.87 mV
        against 1 mV at ff_cold and 20 mA.
      - blocker
-     - Open. A rate term (a capacitor from VOUT onto PG, and the rate in the level path's
-       trigger) is planned for the next revision. On the extracted core the relay now also
-       appears at 1 and 2 mA at ff_cold (86 ns period, 430 to 441 mV), limit_cycle reads
-       8.45 mV at ff_cold and 100 uA, and the .ac reads 16.3 deg at tt and 100 uA.
+     - Fixed by the rate term (doc/rate_term.rst): a 6 pF MIM capacitor from VOUT onto PG.
+       On the extracted core the .ac reads 98.7 to 107.6 deg wherever an operating point
+       converges, except 45.0 deg at ss_hot and 20 mA, no middle load relays (at most 4.5 mV
+       peak to peak from 1 to 20 mA), and limit_cycle reads 1.91 mV at ss_cold and 100 uA, a
+       slow cycle through the larger near-target limits that stays listed.
      - ``stability`` and ``steady`` (``ripple_mid`` at 1, 2 and 5 mA, ``limit_cycle``) at
        every corner; ``regulation`` at ff_cold.
    * - DR61
@@ -440,19 +441,24 @@ on the right gives the run that shows each one today, on the extracted core.
        rows 2 and 3. The boost comparators spend them crossing their offset and deciding, and
        their drawn wiring adds 2 to 3 ns: 329 mV at tt and 385 mV at ss_hot on the extraction.
      - blocker
-     - Open. The level path triggered by rate and level and drawn beside PG, with t0 and k
-       printed, is planned for the next revision. ``load_step`` does not print t0 and k yet.
-     - ``load_step`` at every corner: undershoot 300 to 385 mV (ss_hot worst), 179 mV from
-       1 mA and 223 mV from 5 mA at tt.
+     - Fixed. C_F moves PG with VOUT from the first nanosecond and the boosts carry the level
+       (doc/rate_term.rst), drawn right above the stage-3 row.
+     - ``load_step`` at every corner: undershoot 149 to 206 mV (ss_hot worst) on the extracted
+       core of eb51ee1; from 100 uA t0 is 4.5 to 6.0 ns and k 1.37 to 1.56 at tt, ss_hot and
+       both ff corners, and 1.3 ns with k 1.01 at ss_cold, where the pass current follows at
+       the load's slope through VOUT's fall.
    * - DR62
      - The heavy-to-light pull-up was budgeted as 15 uA over the whole 100 ns ramp, while a
        pass current that does not follow the falling load loses 10 pC (200 mV) 10 ns into the
        edge. The built boost of about 14 uA gives 259 mV at ff_hot on the schematic and 291 mV
        at tt on the extraction.
      - serious
-     - Open, budgeted anew in the plan (t0 at most 6 ns, k at least 1.8).
-     - ``load_step`` (``overshoot_mv``, ``settle_down_us``) and ``overshoot_mid`` at every
-       corner: 177 to 386 mV (ff_hot worst), 365 mV on the return to 1 mA at ff_cold.
+     - Fixed by a stronger pull-up (xmhup 1.5u/0.13u, pair 1:2) and C_F. The pass current
+       follows the falling load at its own slope through VOUT's rise (k near 1.0 with t0 under
+       1 ns), so the heavy-to-light budget of t0 and k does not describe this edge.
+     - ``load_step`` and ``overshoot_mid`` at every corner: 75 to 178 mV (ff_hot worst) on the
+       extracted core of eb51ee1, settling within 0.56 us; 19 to 96 mV on the returns to 1 and
+       5 mA.
    * - DR63
      - The regulator's rows simulated the ring amplifier's schematic with a wire estimate
        while the block was drawn, and the extraction misses more.
@@ -467,17 +473,23 @@ on the right gives the run that shows each one today, on the extracted core.
        corners, because the level path keeps pulling PG down while the soft-started pairs
        wake.
      - serious
-     - Open. The rate term is to oppose VOUT's rise and the level path to let go as VOUT turns.
-     - ``startup`` (``startup_peak``) at every corner: 0.899 to 1.317 V (ff_hot worst).
+     - Fixed. C_F opposes VOUT's rise, and the pull-down boost's strength follows the soft start
+       through xmlsoft (DR73), so it cannot drive PG far while the comparators decide slowly at
+       a low common mode. VOUT peaks at 0.900 to 0.907 V over the corners (1.311 V at ff_hot
+       without xmlsoft).
+     - ``startup`` (``startup_peak``) at every corner on the extracted core.
    * - DR65
      - The stability bench's small step and its .ac disagreed (66.7 against 6.0 deg at tt and
        20 mA), and no operating point converged without the transient fallback at ss_cold and
        at ff_cold and 20 mA.
      - minor
-     - Open. The .ac at a converged calibrated rest state is the figure, and a gap to the
-       step is to be explained, not chosen. On the extracted core the bench refuses a step
-       that rings on (tt 20 mA, both ff_cold loads) and finds no operating point at ss_cold.
-     - ``stability`` at every corner: 16.3 deg (.ac) and 17.2 deg (step) at tt and 100 uA.
+     - Open in part. The .ac at a converged calibrated rest state is the figure, and the
+       small step now only checks it: with C_F in the loop a 10 uV step stays inside the dead
+       zone and does not move VOUT, so the bench prints pm_deg and reports that the step gave
+       no figure. No operating point converges without the transient fallback at ss_cold and at
+       ff_cold and 20 mA.
+     - ``stability`` at every corner on the extracted core of eb51ee1; the step agrees with the
+       .ac only at ss_hot and 20 mA (68.5 against 45.0 deg).
    * - DR66
      - A current-mode rate path (VOUT's capacitor into a class-AB common-gate input, mirrored
        onto PG) at about 1 uA of bias is not low-impedance. Its input node moves no further
@@ -529,7 +541,9 @@ on the right gives the run that shows each one today, on the extracted core.
        samples drawn with seeds that CI does not use, 3 read below 0.882 V (lowest 0.881 V); at
        tt all 30 hold (0.892 to 0.907 V). The locked mismatch row runs at tt only.
      - serious
-     - Open. The rest point's systematic error at 1.08 V and 85 C is to be found and reduced.
+     - Fixed. The loop rests on the dead zone's lower edge, which lay some 70 mV below the
+       mirror's diode; the stage-2 inputs at W/L 8 move it there (design notes, DC level at
+       ss_hot). VOUT at 1 mA reads 0.9019 V at ss_hot and 0.8999 to 0.9033 V at every corner.
      - ``make mismatch``: ``regulation`` with 30 samples at tt and ss_hot, outside CI.
 
 Review of the rate term
@@ -555,8 +569,9 @@ calculation. Its findings follow, each with the run that covers it.
        more than the 70 mV between the two trips, and the boosts relay. At ss_hot the same
        burst moves only 28 mV, so trials at tt and ss_hot cannot show it.
      - blocker
-     - Checked by runs at ff_cold before building on: ``steady`` at 2, 5 and 20 mA and
-       ``load_step`` from 100 uA, 1 mA and 5 mA on the extracted core.
+     - Checked by runs, not changed: at ff_cold on the extracted core ``steady`` reads 1.2 to
+       2.1 mV peak to peak at 1, 2, 5 and 20 mA with no relay, and ``load_step`` 149 and 144 mV
+       from 100 uA. C_F damps each burst more than the estimate assumed.
      - ``steady`` (``ripple_mid``, ``limit_cycle``) and ``load_step`` at ff_cold.
    * - DR73
      - At start-up VOUT slews at I_b/C_F (9 to 47 mV/ns) while the pull-down boost is on, so
@@ -564,8 +579,10 @@ calculation. Its findings follow, each with the run that covers it.
        can pass 0.95 V at ff_cold; the soft-start RC also starts at EN rather than at PG's
        release.
      - blocker
-     - Checked by ``startup`` at every corner; C_F also opposes VOUT's rise by turning the pass
-       device down as VOUT climbs.
+     - Fixed by an NMOS (xmlsoft) at the foot of the boost's current path, gated by the
+       soft-started reference, so the boost grows with the soft start (doc/rate_term.rst,
+       Start-up). VOUT peaks at 0.900 to 0.907 V on the extracted core, against 1.311 V at ff_hot
+       before it.
      - ``startup`` (``startup_peak``) at every corner.
    * - DR74
      - The near-target window changes with C_F. The no-cycle bound at 100 uA rises to about
@@ -573,8 +590,9 @@ calculation. Its findings follow, each with the run that covers it.
        limit scaled by 16 from the old 30 to 140 nA gives 0.5 to 2.2 uA, which can limit-cycle
        at 100 uA and can fall short at 1.08 V, 10 mA and ss_hot.
      - serious
-     - The limits follow the load sense as before, 16 times larger. Checked by the runs on the
-       right; a window table with C_F at every corner was not made.
+     - The limits follow the load sense as before, 16 times larger. At ss_cold they cycle
+       slowly (1.9 mV at 100 uA), and the 24 mV/us ramp is not followed (line_ramp 11.6 to
+       71.9 mV); both are listed. A window table with C_F at every corner was not made.
      - ``steady`` at 100 uA and 20 mA (``limit_cycle``), ``line_ramp`` at every corner.
    * - DR75
      - Crossing the dead zone now needs 9 mV × 7.2 pF of PG charge, fourteen times more than
@@ -582,14 +600,15 @@ calculation. Its findings follow, each with the run that covers it.
        ramp left it, and the static line readings on the way up and down can differ by most of
        the 10 mV row.
      - serious
-     - No bleed added; the static line bench holds each level until settled and reads both
-       directions.
+     - No bleed added. The static line bench reads 0.08 to 3.95 mV over the corners on the
+       extracted core, within the 10 mV row.
      - ``line`` at every corner.
    * - DR76
      - The faster comparator stages add about 3 uA of rest current (17.6 uA at 100 uA and tt),
        so the 12 uA stretch row is lost; a standing xmlrest current would take it past 25 uA.
      - serious
      - xmlrest is in series with xmldown and conducts only while the pull-down boost is fired.
+       Ground current at 100 uA reads 14.7 uA at tt (13.8 to 18.8 uA over the corners).
      - ``steady`` at 100 uA (``ground_current``) at every corner.
    * - DR77
      - The stage-2 inputs and their replica copies are still 2 um² a device against the plan's
@@ -607,3 +626,55 @@ in line with the 101 and 111 deg of the .ac at tt; C_F is 6.0 pF with its bottom
 the charge per load edge is about 3.5 pC; C_F moves PG within about a nanosecond of an edge; the
 calibration code for a given gap does not move with the stage-2 resize; the soft start and the
 SAR finish within the enable time.
+
+Review of the start-up change
+-----------------------------
+
+The start-up section of the rate-term revision (xmlsoft) was read by a second reviewer with only
+the specification, the plan of record and doc/rate_term.rst, working by calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR78
+     - The gate acts only in a narrow band above the NMOS threshold, where the NMOS-input
+       comparators are also slow: at ff_hot xmlsoft passes about 15 uA at VREFS = 0.35 V,
+       90 uA at 0.42 V and the full 300 uA from about 0.5 V, so VOUT can still be carried 75 to
+       450 mV past the trip while the comparator lets go.
+     - serious
+     - Kept, because the runs show the peak held: 0.900 to 0.907 V over the corners on the
+       extracted core (0.907 V at ff_hot). The plan's text, which gave full strength near 0.9 V,
+       was corrected. A limit mirrored from the bias and released by logic was not built.
+     - ``startup`` (``startup_peak``) at every corner.
+   * - DR79
+     - The soft start runs from EN while PG is released once the bias has settled, so at a slow
+       bias start VREFS is already near 0.9 V and xmlsoft fully on when VOUT begins to rise; a
+       short EN-low pulse that does not empty the soft-start capacitor does the same.
+     - serious
+     - Not built. ``startup`` at ss_cold (bias start 1.10 us) peaks at 0.901 V. No bench pulses
+       EN low for 50 ns, so the second case is not covered.
+     - ``startup`` at every corner; the EN pulse is not run.
+   * - DR80
+     - Placed above xmlsc or with its drain on PG, the device would be a follower that cuts off
+       at light-load PG levels and kills the boost at the start of every step.
+     - serious
+     - xmlsoft sits at the foot with its source on VSS; the plan now says so.
+     - ``load_step`` at every corner.
+   * - DR81
+     - At the foot, a 4u/0.13u device drops up to 45 mV at 280 uA, which can cost the ss_hot
+       boost some 15 % of its current and push the undershoot toward 240 to 250 mV.
+     - minor
+     - Widened to 8u/0.13u. ``load_step`` at ss_hot reads 205.8 mV with it, against 205.6 mV
+       without.
+     - ``load_step`` at ss_hot.
+
+Checked by the reviewer and found to hold: the gate load on VREFS (about 10 fF on 1.5 pF),
+kickback onto VREFS, the stack's headroom at the lowest PG level at ss_hot, a 20 mA load at EN
+(about 5.5 us to enable), the line ramp (the gate is referred to VREF) and calibration (the
+replica and comparator do not use xmlsoft).

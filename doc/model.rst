@@ -95,7 +95,8 @@ block runs. The light and heavy gate levels are the PG voltages at which the pas
      - pass_ac.sp: 1 MHz drive on VOUT at the light gate level
      - PG current, and VOUT current less the PG share
    * - rate_cap
-     - amp_ac.sp: 1 MHz drive on VOUT with PG held at the light gate level
+     - amp_ac.sp: 100 MHz drive on VOUT with PG held at the light gate level, where stage 1
+       no longer answers
      - PG current of the core
    * - pass_cgs
      - pass_ac.sp and amp_ac.sp: 1 MHz drive on PG at the light gate level

@@ -74,6 +74,18 @@ charge budget:
      - 4.8u/2u ng=2 (16 copies)
      - the near-target drive moves PG against C_F's Miller load
 
+Start-up
+--------
+
+At ff_hot the soft-started reference runs ahead of VOUT 0.11 us after EN, while the boost
+comparators' input pairs sit at a common mode of 0.35 V and decide slowly. The pull-down boost
+fires at its light-load strength (about 310 uA), lets go some 30 ns after VOUT has passed the
+reference, and through C_F leaves 3.6 mA of excess pass current, so VOUT peaks at 1.31 V. An NMOS
+(xmlsoft, 8u/0.13u) at the foot of the boost's current path, under xmlsc and xmlrest with its
+source on VSS, takes its gate from the soft-started reference VREFS. The boost's strength then
+follows the soft start from the NMOS threshold: about 15 uA at 0.35 V and the full current from
+about 0.5 V at ff_hot. Once the reference has settled the device drops about 20 mV at 280 uA.
+
 Dead-zone level
 ---------------
 
@@ -119,4 +131,6 @@ Cases to watch
   charges C_F as well as Cgd: about 6 pF × 24 mV/us = 144 nA more.
 - C_F couples VOUT's rise at start-up onto PG, which turns the pass device down while the
   soft-started pairs wake.
+- xmlsoft takes its gate from the soft-start node and must not weaken the boost at 1.08 V once
+  the reference has settled.
 - The stronger level path must still not relay at middle loads (1 to 10 mA) at ff_cold.

@@ -64,7 +64,7 @@ ROWS = [
     ["xm2d", "xm2ns", "xm2ps", "xm2nn", "xm2pn", "xm2np", "xm2pp", "xm3p", "xmplim", "xm3c", "xmdamp", "xm3n",
      "xmupcap"],
     ["xmlt", "xmlin", "xmlb", "xmla", "xmldown", "xmlip", "xmld", "xmlc", "xmlen"],
-    ["xrfade", "xmlsc", "xmlrest", "xmht", "xmhb", "xmha", "xmhin", "xmhd", "xmhip", "xmhc", "xmhup"],
+    ["xrfade", "xmlsc", "xmlrest", "xmlsoft", "xmht", "xmhb", "xmha", "xmhin", "xmhd", "xmhip", "xmhc", "xmhup"],
     ["xcf"],
     ["xmuplim", "xmdndiode", "xmupdiode", "xmdnlim", "xmdncap"],
     ["xmfloor", "xmsense", "xmcopyp", "xmcopy", "xmdiode"],
@@ -434,12 +434,13 @@ def draw(ports, ordered, kit):
 
     # TRUNKS
     # A net that reaches several channels climbs on Metal4 near the middle of its drops, where
-    # its via stacks clear every Metal3 drop of the channels it lands in.
+    # it clears every drop of the channels it lands in or crosses, because a capacitor's drop
+    # climbs to Metal5 through Metal4.
     trunk_x = {}
     spread = {net: [i for i, nets in enumerate(channel_nets) if net in nets] for net in set().union(*channel_nets)}
     for net in sorted((n for n, found in spread.items() if len(found) > 1), key=lambda n: (-len(spread[n]), n)):
         own = sorted(x for i in spread[net] for name, x in channel_x[i] if name == net)
-        blocked = [x for i in spread[net] for _, x in channel_x[i]]
+        blocked = [x for i in range(min(spread[net]), max(spread[net]) + 1) for _, x in channel_x[i]]
         target = own[len(own) // 2]
         for step in range(40000):
             x = snap(target + (step + 1) // 2 * GRID * (1 if step % 2 else -1))

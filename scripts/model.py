@@ -33,6 +33,8 @@ LOAD_SLOPE = (IHEAVY - ILIGHT) / EDGE
 PARABOLA_DEPTH = 0.35       # V of VOUT travel
 PARABOLA_POINTS = 40
 AC_FREQUENCY = 1e6
+# The rate capacitor is read where stage 1 and the near-target drive no longer answer VOUT.
+RATE_FREQUENCY = 1e8
 AC_SWEEP = "ac lin 3 1meg 3meg"
 PASS_VOUT = (0.9, 0.75, 0.6)
 FIT_CURRENT = (10e-6, 40e-3)   # pass current range that the EKV fit weighs
@@ -75,15 +77,15 @@ def columns(path, scale, wanted):
     return found
 
 
-def complex_value(path, wanted):
-    """The complex value at AC_FREQUENCY, the first point of an .ac table."""
+def complex_value(path, wanted, frequency=AC_FREQUENCY):
+    """The complex value at FREQUENCY, the first point of an .ac table."""
     try:
         names, data = measure.read_table(path, "frequency")
         values = measure.complex_column(path, names, data, wanted)
     except MeasureError as error:
         raise ModelError(str(error))
-    if not math.isclose(data[0, 0], AC_FREQUENCY, rel_tol=1e-6):
-        raise ModelError(f"{path}: first point at {data[0, 0]:g} Hz, expected {AC_FREQUENCY:g} Hz")
+    if not math.isclose(data[0, 0], frequency, rel_tol=1e-6):
+        raise ModelError(f"{path}: first point at {data[0, 0]:g} Hz, expected {frequency:g} Hz")
     return complex(values[0])
 
 
@@ -237,8 +239,8 @@ def amplifier_tran_deck(header, netlist, code, level, points, end, name, title, 
 
 
 def amplifier_ac_deck(header, netlist, code, pg_light):
-    lines = [AC_SWEEP, "wrdata amp_ac.txt i(vpg)", "alter vpg ac=0", "alter vvout ac=1", AC_SWEEP,
-             "wrdata amp_ac_vout.txt i(vpg)"]
+    lines = [AC_SWEEP, "wrdata amp_ac.txt i(vpg)", "alter vpg ac=0", "alter vvout ac=1",
+             f"ac lin 3 {RATE_FREQUENCY:g} {3 * RATE_FREQUENCY:g}", "wrdata amp_ac_vout.txt i(vpg)"]
     return "\n".join([*preamble("model bench: ring amplifier, capacitance at PG", header, netlist),
                       *amplifier_lines(code), f"vpg pg 0 dc {pg_light:.9g} ac 1", f"vvout vout 0 dc {VREF} ac 0", "",
                       *control(lines)])
@@ -598,7 +600,8 @@ def extract(work, header, netlist, environment, vdd, code, ut):
     # AMPLIFIER, CAPACITANCE AT PG
     run_ngspice(work / "amp_ac.sp", amplifier_ac_deck(header, netlist, code, pg_light), environment)
     amplifier_gate = -complex_value(work / "amp_ac.txt", "i(vpg)").imag / omega
-    parameters["rate_cap"] = complex_value(work / "amp_ac_vout.txt", "i(vpg)").imag / omega
+    parameters["rate_cap"] = (complex_value(work / "amp_ac_vout.txt", "i(vpg)", RATE_FREQUENCY).imag
+                              / (2 * math.pi * RATE_FREQUENCY))
     if parameters["rate_cap"] < 0:
         raise ModelError(f"the core couples VOUT onto PG with {parameters['rate_cap']:.3g} F")
     parameters["pass_cgs"] = pass_gate + amplifier_gate - parameters["pass_cgd"] - parameters["rate_cap"]
