@@ -776,3 +776,70 @@ ff_cold, 80 mV peak to peak at ss_hot and 20 mA, where a 1 us load ramp is too s
 and too fast for the level lift; 18.9 uA of ground current; .ac margins of 30.5 deg at tt and
 100 uA and negative at 20 mA and at ff_cold, because the kicks are off at rest and give the loop
 no zero. The kicks start late (t0 8.3 to 9.7 ns) but then move fast (k 6 to 12).
+
+Rows with the rate term
+-----------------------
+
+Worst figures over the corners on the extracted core, from ``signoff run signoff/ldo.toml`` on
+eb51ee1 (before xmlsoft) and ``signoff sim`` of ``startup`` and ``load_step`` at ss_hot after
+it, against the drawn core before the rate term (CI run of 5fc5582):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - With the rate term
+   * - function, vout_1ma
+     - 1.039 V, ff_cold 1 mA
+     - 0.8998 to 0.9033 V at every corner and load
+   * - undershoot
+     - 385 mV, ss_hot
+     - 206 mV, ss_hot
+   * - overshoot
+     - 386 mV, ff_hot
+     - 178 mV, ff_hot
+   * - settle_rise, settle_fall
+     - 2.13 us, ss_hot
+     - 1.03 us (rise) and 0.55 us (fall)
+   * - undershoot_mid, overshoot_mid
+     - 379 and 365 mV
+     - 158 and 96 mV
+   * - ripple_mid (1 to 10 mA)
+     - 441 mV, ff_cold 2 mA
+     - 5.7 mV, ss_hot 10 mA
+   * - limit_cycle
+     - 8.45 mV, ff_cold 100 uA
+     - 1.91 mV, ss_cold 100 uA
+   * - line
+     - 10.47 mV, ss_hot
+     - 3.95 mV, ss_hot
+   * - line_ramp
+     - 52.1 mV, ff_hot
+     - 71.9 mV, ff_hot
+   * - startup_peak
+     - 1.317 V, ff_hot
+     - 0.907 V, ff_hot (1.311 V before xmlsoft)
+   * - phase_margin
+     - 16.3 deg at tt and 100 uA, no figure at five points
+     - 45.0 deg at ss_hot and 20 mA, no operating point at ss_cold and at ff_cold and 20 mA
+   * - ground_current
+     - 14.6 uA
+     - 14.7 uA at tt
+
+Three rows stay open. At ss_cold the loop cycles slowly with 1.2 to 1.9 mV at every load: the
+near-target limits, 16 times larger so that they move PG against C_F's Miller load, now overstep
+the dead zone there (DR74). Following the 24 mV/us supply ramp charges C_F as well as Cgd, about
+173 nA at 10 mA, and the limit path does not follow it at any corner (line_ramp 11.6 to 71.9 mV).
+The stability bench still finds no operating point without the transient fallback at ss_cold and
+at ff_cold and 20 mA, where PG rests on nanoamp devices in the dead zone and Newton, gmin and
+source stepping fail from the start-up state (the op deck of ss_cold and 100 uA run again with
+itl1 of 1000 and 200 gmin and source steps fails the same way). Where it converges, the .ac reads
+98.7 to 107.6 deg, and 45.0 deg at ss_hot and 20 mA, where the 10 uV step gives 68.5 deg. At every
+other point the step stays inside the dead zone and does not move VOUT, so it gives no figure:
+the .ac linearises the near-target devices at their rest current, while a step smaller than the
+gap referred to VOUT never reaches them.
+
+The model follows with one more parameter, rate_cap, read from the core's PG current with VOUT
+driven at 100 MHz (6.0 pF at tt). The model's undershoot lies within 1.4 to 8.6 % of the
+extracted core's at every corner, 8.6 % at ss_cold the worst (``signoff sim`` of ``model``).

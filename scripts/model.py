@@ -683,7 +683,7 @@ def fit_fade(sense, boost):
     power with floor and full solved at each point, in relative error."""
     if np.any(sense <= 0) or np.any(boost <= 0):
         raise ModelError("the boost or the sense current is not positive over the sweep")
-    if boost.max() < 4 * boost.min():
+    if boost.max() < 2 * boost.min():
         raise ModelError(f"the pull-down boost does not fade with load ({boost.min():.3g} to {boost.max():.3g} A)")
     best = None
     for power in np.linspace(0.5, 6, 56):

@@ -114,14 +114,13 @@ undershoots of up to 446 mV at ss_hot and a small limit cycle after one profile 
 figures come from the model and are not rows.
 
 The drawn ring amplifier (`signoff run signoff/ringamp.toml`) ends in SIGNOFF PASS: zero DRC
-errors, an LVS match of 56 devices, 11,734 um2, 391 fF of extracted wiring, its rest-current
-row (8.4 to 11.7 uA) and its planted layout fault caught by LVS. scripts/kitrules.py finds no
-LU.b or wide-line spacing violation on it (worst LU.b distance 4.9 um). Planted faults in place:
-the SAR strobe edge (logic), the bias power-down polarity (circuit), a load-sense copy ten times
-too wide (circuit, a figure of the model) and a skipped drain via (layout). The bias fault is
-aimed at enable_time, which misses at ff_cold without it, and at function_tt, which catches it.
-The sense fault is caught by the own row sense_ratio, which the model bench measures in its block
-runs.
+errors, an LVS match of 58 devices, 18,477 um2 (the 6 pF rate capacitor takes a fifth of it),
+564 fF of extracted wiring, its rest-current row (10.2 to 14.6 uA) and its planted layout fault
+caught by LVS. scripts/kitrules.py finds no LU.b or wide-line spacing violation on it (worst
+LU.b distance 4.9 um). Planted faults in place: the SAR strobe edge (logic), the bias power-down
+polarity (circuit, aimed at enable_time and at function_tt), a load-sense copy ten times too wide
+(circuit, caught by the own row sense_ratio, which the model bench measures in its block runs)
+and a skipped drain via (layout).
 
 ## Set-up
 
@@ -141,6 +140,13 @@ make layout   # draws the ring amplifier into build/layout/ringamp.gds
 make probes   # extracted names of the core's probed devices, build/probes/ringamp.sp
 make test     # the project's own tests, then signoff run on signoff/ringamp.toml and signoff/ldo.toml
 ```
+
+`make trial` writes build/trial/ldo.toml, the LDO's configuration with the ring amplifier's
+schematic in place of its layout and the extraction's wiring capacitance added on every net that
+the schematic shares with the drawn core (scripts/wiring.py), so a changed core can be tried with
+`signoff sim build/trial/ldo.toml BENCH --corner tt` before it is drawn. `make mismatch` runs
+`regulation` with 30 mismatch samples at tt and ss_hot, drawn with a seed that CI does not use,
+and rewrites doc/mismatch.rst (outside CI).
 
 `make calsweep` compares the SAR's code with a static sweep of all 64 codes on the replica at tt,
 ss_cold and ff_hot, and runs the regulator with the code tied to 000000. It took about 55 minutes
@@ -166,8 +172,11 @@ runs come first in signoff/ldo.toml, because signoff starts runs in row order.
 
 The ring amplifier is drawn by layout/ringamp.py with gdstk around the kit's own PCells. The
 script reads the devices, sizes and nets from the subcircuit in cells/ringamp.sp, so the layout
-follows the schematic, and places the stage-1 pair and mirror in common centroid with dummies.
-Every terminal drops to its net's track in the channel under its row. `make layout` writes
+follows the schematic, and places them in the rows and order written down in its ROWS table:
+stage 1 with its pair and mirror in common centroid with dummies, the stage-2 and stage-3 row
+that drives PG, the two boosts and the rate capacitor right above it, then the near-target bias,
+the load sense, the soft start and the slow capacitors. Every terminal drops to its net's track
+in the channel under its row. `make layout` writes
 build/layout/ringamp.gds and `make layout-png` redraws doc/ringamp_layout.png. Magic numbers
 the devices of the flat extraction, so `make probes` finds the extracted names of the devices
 that the benches probe (scripts/devnames.py). The replica's devices are a separate, undrawn
