@@ -180,34 +180,34 @@ datasheet (model_undershoot).
      - Error (%)
      - Sense ratio
    * - tt
-     - 18
-     - 330.2
-     - 344.0
-     - 4.19
+     - 19
+     - 175.1
+     - 181.2
+     - 3.47
      - 187
    * - ss_cold
-     - 44
-     - 338.6
-     - 326.7
-     - 3.51
+     - 35
+     - 207.8
+     - 189.9
+     - 8.63
      - 176
    * - ss_hot
      - 24
-     - 385.5
-     - 388.2
-     - 0.72
+     - 205.8
+     - 202.9
+     - 1.38
      - 192
    * - ff_cold
-     - 17
-     - 300.2
-     - 324.8
-     - 8.19
+     - 18
+     - 149.0
+     - 159.4
+     - 6.98
      - 174
    * - ff_hot
      - 16
-     - 339.1
-     - 353.6
-     - 4.26
+     - 194.2
+     - 202.4
+     - 4.21
      - 190
 
 Limits of the model
