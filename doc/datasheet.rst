@@ -11,11 +11,16 @@ pass device (PG) up and down. While VOUT lies within the gap, both output device
 and PG is held by the charge on the gate of the pass device, so the amplifier rests in its dead
 zone. The pass device is 1.2 mm of sg13_lv PMOS at L = 0.13 um.
 
+A 6 pF MIM capacitor from VOUT onto PG is the loop's rate term. It moves PG with VOUT from the
+first nanosecond of a load edge, so the pass device answers at once, and it gives the two
+integrators of the loop (PG's gate and VOUT's 50 pF) the zero that lets it cross over as one.
 Large errors are handled apart from the dead zone. Two small comparators with built-in offsets
-watch VOUT: below VREF by about 25 mV a boost pulls PG down hard, and above VREF by about 45 mV
-another pulls PG up to a clamp near its light-load level. A copy of the pass current (1:300)
-sets the near-target drive limits and fades the pull-down boost at heavy load. Stage 1 and both
-comparators see VREF through 200 kOhm and 1.5 pF, which soft-starts the output after EN.
+watch VOUT: about 25 mV below VREF a boost pulls PG down hard, and about as far above VREF
+another pulls PG up to a clamp near its light-load level. They carry the charge that PG and the
+rate capacitor need between load levels. A copy of the pass current (1:300) sets the near-target
+drive limits and fades the pull-down boost at heavy load. Stage 1 and both comparators see VREF
+through 200 kOhm and 1.5 pF, which soft-starts the output after EN, and the pull-down boost's
+strength follows that soft start.
 
 The gap is set by the dead-zone current from a 6-bit DAC (a floor of 340 nA and 10 nA steps). A
 start-up calibration finds its code. A replica of the CSI_P input, the CSI_N stage and MN3
@@ -36,7 +41,7 @@ The blocks are:
      - self-biased reference on rppd, 0.5 uA a branch, start-up kick and power-down on EN
    * - ringamp
      - cells/ringamp.sp
-     - the three stages, clamp, boosts, load sense and soft start (drawn, build/layout/ringamp.gds)
+     - the three stages, clamp, rate capacitor, boosts, load sense and soft start (drawn, build/layout/ringamp.gds)
    * - dzdac
      - cells/dzdac.sp
      - dead-zone current, 340 nA plus 6 binary bits of 10 nA
@@ -161,9 +166,11 @@ others are the design currents in cells/, so the split is an estimate.
      - leakage
      - powered down or static after READY
 
-The parts add up to about 12.5 uA, so about 2 uA of the 14.6 uA is not accounted for by this
-split. The ring amplifier's figure is taken with PG at VDD, where the load sense is off and the
-boost comparators sit in another state than in regulation.
+The parts add up to about 12.5 uA against the 14.6 uA of that run. The ring amplifier's figure
+is taken with PG at VDD, where the load sense is off and the boost comparators sit in another
+state than in regulation. These figures are of the drawn core before the rate term. With it the
+``ringamp_rest`` row reads 10.2 to 14.6 uA over the corners and ``steady`` reads 14.7 uA at
+100 uA and tt (``signoff run signoff/ldo.toml`` on eb51ee1); the split was not made again.
 
 Start-up
 --------
@@ -172,7 +179,9 @@ The start-up runs from EN alone and needs the clock only until READY.
 
 #. EN rises. The bias leaves power-down, and its start-up path injects a few uA into PB until
    the reference runs. The soft-start node VREFS, emptied while EN was low, charges towards
-   VREF with a time constant of 0.3 us, and VOUT rises with it.
+   VREF with a time constant of 0.3 us, and VOUT rises with it. The pull-down boost's current
+   path is opened by VREFS itself, so the boost grows with the soft start and can't drive VOUT
+   past the reference while its comparator still decides slowly at a low common mode.
 #. The SAR's EN synchroniser takes three rising edges of CLK to release its reset.
 #. The SAR waits 17 clock edges (WAIT_CLOCKS = 16, counted from zero), about 2.1 us at 8 MHz, so
    that the bias and the ring amplifier settle before the first trial. CAL is high from the
@@ -209,8 +218,8 @@ Model
 
 models/ldo.va is a Verilog-A model of the regulator, compiled by OpenVAF. It describes stage 1
 as a tanh transconductor, stages 2 and 3 as a dead zone with near-target limits that follow the
-load sense, the two boosts as lagged comparators whose pull-down fades with load, and the pass
-device as an EKV law with its gate and drain capacitances. The ``model`` bench simulates the
+load sense, the two boosts as lagged comparators whose pull-down fades with load, the rate
+capacitor, and the pass device as an EKV law with its gate and drain capacitances. The ``model`` bench simulates the
 blocks at each corner with the code that calibration found there, takes every parameter from
 those runs, and compares the model's undershoot on the 100 uA to 20 mA step with the
 transistors'. The model_undershoot row in the table above gives the result, and doc/model.rst
