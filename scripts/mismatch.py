@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet  # noqa: E402
 import doctools  # noqa: E402
 
 ROW = "vout_1ma_mismatch"
@@ -23,26 +23,18 @@ class MismatchError(Exception):
 def read_values(path):
     """{corner: {row: [(sample, value), ...]}} from the values.csv of a signoff sim run."""
     try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise MismatchError(f"can't read {path}: {error.strerror}")
-    if not records or not {"row", "where", "value"} <= set(records[0]):
-        raise MismatchError(f"{path} is not a values table with row, where and value columns")
+        values = datasheet.read_values(path)
+    except datasheet.DatasheetError as error:
+        raise MismatchError(str(error)) from None
     found = {}
-    for number, record in enumerate(records, start=2):
-        words = record["where"].split()
-        if len(words) == 1 and record["row"] == NOMINAL_ROW:
-            words = [words[0], "sample", "nominal"]
-        elif len(words) != 3 or words[1] != "sample":
-            continue
-        try:
-            value = float(record["value"])
-        except ValueError:
-            raise MismatchError(f"{path}, line {number}: {record['value']!r} is not a number")
-        if not math.isfinite(value):
-            raise MismatchError(f"{path}, line {number}: {record['row']} is {value}")
-        found.setdefault(words[0], {}).setdefault(record["row"], []).append((words[2], value))
+    for row, pairs in values.items():
+        for value, where in pairs:
+            words = where.split()
+            if len(words) == 1 and row == NOMINAL_ROW:
+                words = [words[0], "sample", "nominal"]
+            elif len(words) != 3 or words[1] != "sample":
+                continue
+            found.setdefault(words[0], {}).setdefault(row, []).append((words[2], value))
     return found
 
 

@@ -54,7 +54,7 @@ def test_wrong_sample_count_fails():
 
 def test_garbled_value_fails(tmp_path):
     (tmp_path / "values.csv").write_text(VALUES.read_text().replace("0.8990", "0.89x"))
-    with pytest.raises(mismatch.MismatchError, match="not a number"):
+    with pytest.raises(mismatch.MismatchError, match="has no number"):
         mismatch.read_values(tmp_path / "values.csv")
 
 
@@ -62,7 +62,7 @@ def test_missing_file_and_wrong_table_fail(tmp_path):
     with pytest.raises(mismatch.MismatchError, match="can't read"):
         mismatch.read_values(tmp_path / "none.csv")
     (tmp_path / "values.csv").write_text("a,b\n1,2\n")
-    with pytest.raises(mismatch.MismatchError, match="not a values table"):
+    with pytest.raises(mismatch.MismatchError, match="header is not"):
         mismatch.read_values(tmp_path / "values.csv")
 
 
