@@ -544,7 +544,9 @@ on the right gives the run that shows each one today, on the extracted core.
      - Fixed. The loop rests on the dead zone's lower edge, which lay some 70 mV below the
        mirror's diode; the stage-2 inputs at W/L 8 move it there (design notes, DC level at
        ss_hot). VOUT at 1 mA reads 0.9019 V at ss_hot and 0.8999 to 0.9033 V at every corner.
-     - ``make mismatch``: ``regulation`` with 30 samples at tt and ss_hot, outside CI.
+     - ``make mismatch``: ``regulation`` with 30 samples at tt and ss_hot, outside CI
+       (doc/mismatch.rst): 0.8942 to 0.9104 V at tt and 0.8943 to 0.9109 V at ss_hot, none
+       outside the row.
 
 Review of the rate term
 -----------------------
