@@ -135,7 +135,7 @@ Ground current
 
 The ``steady`` bench prints the ground current (``ignd_ua``) as the supply current less the
 load current, averaged over the last 2 us of a 20 us hold after calibration. At 100 uA and tt
-it was 14.56 uA in the CI run of commit 5fc5582, against the limit of 25 uA and the stretch
+it was 15.0 uA in the CI run of commit 7057710, against the limit of 25 uA and the stretch
 goal of 12 uA.
 
 We split it by block below. Only the ring amplifier's share comes from a simulation, and the
@@ -166,11 +166,11 @@ others are the design currents in cells/, so the split is an estimate.
      - leakage
      - powered down or static after READY
 
-The parts add up to about 12.5 uA against the 14.6 uA of that run. The ring amplifier's figure
-is taken with PG at VDD, where the load sense is off and the boost comparators sit in another
-state than in regulation. These figures are of the drawn core before the rate term. With it the
-``ringamp_rest`` row reads 10.2 to 14.6 uA over the corners and ``steady`` reads 14.7 uA at
-100 uA and tt (``signoff run signoff/ldo.toml`` on eb51ee1); the split was not made again.
+The split is of the drawn core before the rate term, whose ground current was 14.6 uA (CI run of
+commit 5fc5582), and its parts add up to about 12.5 uA. The ring amplifier's figure is taken with
+PG at VDD, where the load sense is off and the boost comparators sit in another state than in
+regulation. With the rate term the ``ringamp_rest`` row reads 10.2 to 14.6 uA over the corners;
+the split was not made again.
 
 Start-up
 --------

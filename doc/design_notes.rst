@@ -748,6 +748,39 @@ ff_cold. The start-up peak at ff_hot stayed at 1.311 V: the soft-started referen
 VOUT 0.11 us after EN, the pull-down boost fires with about 310 uA at its light-load strength and
 holds some 30 ns past the crossing, and through C_F that leaves 3.6 mA of excess pass current.
 
+Rate into the boost comparators
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's form, a small capacitor from VOUT into the comparators' first-stage outputs (lo and
+hi), made things worse: at the start of an edge 20 to 30 fF carry tens to hundreds of nA against
+a rest imbalance of 0.67 uA on lo and about 1.2 uA on hi, and the extra load on nodes that must
+swing 0.4 V delays the decision. With 20 fF on lo and hi and today's boosts, td grew from 12.6 to
+15.0 ns, the undershoot at tt from 341 to 381 mV, and the boosts relayed at 1 mA (315 mV), each
+boost's own VOUT slope kicking the other comparator. The kick was therefore moved onto the gates
+of the boost drivers' sinks (50 fF from VOUT with 150 kOhm from NB, and a PMOS release on hin),
+where a rising VOUT lets the pull-down go and fires the pull-up sooner. Attempts, undershoot and
+overshoot from 100 uA in mV:
+
+- Boosts to the charge budget, no kick: tt 595 and 233 (first dip 276 mV, then a relay), ss_hot
+  393 and 191.
+- Plus 30 fF from VOUT onto lo and hi: tt 663 and 289, ss_hot 375 and 190.
+- Today's boosts plus 20 fF on lo and hi: tt 381 and 278, ss_hot 433 and 193.
+- Sinks on the kick node at 500 kOhm: tt 487 and 252 (1 mA relay), ss_hot 338 and 187.
+- Kick node at 50 kOhm, boosts 1.2u and 1u, hin 2 uA: tt 313 and 224, ss_hot 355 and 175.
+- Pull-up release on hin: tt 306 and 198, ss_hot 351 and 186.
+- Both kicks at 150 kOhm: tt 306 and 145, middle loads stable, ss_hot 347 and 182.
+- Pull-down tail 4 uA: tt 261 and 145, ss_hot 304 and 182.
+- xmlen 8u: tt 251 and 144, ss_hot 294 and 182 (the circuit of the matrix).
+- Pull-up tail 4 uA: tt 248 and 177, ss_hot 294 and 193 with a 101 mV cycle at 5 mA, dropped.
+
+Final matrix (61 devices): undershoot 244 to 294 mV and overshoot 142 to 182 mV from 100 uA, but
+t0 of 8.6 to 10.8 ns at every corner, because the pull-down comparator's lo must fall about 0.4 V
+on some 13 fF with 1 to 2 uA and lon rises only about 13 ns into the edge at tt; the boosts relay
+at 5 mA at both ff corners (370 to 390 mV, a 24 ns period at ff_cold); limit cycles of 1.9 and
+2.7 mV at 20 mA at tt and ff_cold (today's core on the same schematic gives 1.94 mV at tt); .ac
+margins of 37 deg at tt and 100 uA and negative at 20 mA and at ff_cold, since nothing of this
+shape acts at rest; a start-up peak of 1.267 V at ff_hot; 17.5 uA of ground current.
+
 Rate into stage 2, no boosts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -776,6 +809,15 @@ ff_cold, 80 mV peak to peak at ss_hot and 20 mA, where a 1 us load ramp is too s
 and too fast for the level lift; 18.9 uA of ground current; .ac margins of 30.5 deg at tt and
 100 uA and negative at 20 mA and at ff_cold, because the kicks are off at rest and give the loop
 no zero. The kicks start late (t0 8.3 to 9.7 ns) but then move fast (k 6 to 12).
+
+Choice
+~~~~~~
+
+The capacitor from VOUT onto PG is the only shape that met the load steps at every corner of
+the trial with settling under 1 us, no relay at the middle loads and a margin of about 100 deg
+from the .ac, and it adds one device to the core. The rate into the comparators cannot shorten
+the comparators' own decision, and the rate into stage 2 gives the loop no zero at rest. Both
+would need C_F as well.
 
 Rows with the rate term
 -----------------------

@@ -50,68 +50,70 @@ case found in the plan, its fix and the run that covers it.
 ## Results
 
 Every row of signoff/ldo.limits.toml and of the project's own rows in signoff/ldo.toml, from the
-CI run of commit 5fc5582 (`.ci/run` on a clean clone with an empty HOME). Typical is the figure at
+CI run of commit 7057710 (`.ci/run` on a clean clone with an empty HOME). Typical is the figure at
 tt, worst the one farthest beyond or nearest to its limit over the row's corners, loads and
 samples. Every analog figure comes from the extracted core: the ring amplifier is simulated from
 Magic's extraction of its layout, and the other blocks from their schematics with estimated wire
 loads. model_undershoot compares the Verilog-A model with the extracted core at each corner. A
 missed row stands in signoff/pending with its reason. `make datasheet` writes this table and the
-datasheet's (doc/datasheet.rst) from the same run, so the two agree. doc/design_notes.rst (Rows on
-the extracted core) compares the rows on the extraction with the schematic and its wire estimate.
+datasheet's (doc/datasheet.rst) from the same run, so the two agree. doc/design_notes.rst (Rows with
+the rate term) compares them with the drawn core before the rate term.
 
 <!-- results table: written by scripts/datasheet.py -->
 
-Written by scripts/datasheet.py from CI run of commit 5fc5582.
+Written by scripts/datasheet.py from CI run of commit 7057710.
 
 | Row | Limit | Typical | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| function_tt | 0.882 to 0.918 V | 0.8962 V (tt, 1 mA) | 0.8962 V | tt, 1 mA | met | extracted core |
-| function | 0.882 to 0.918 V | 0.8962 V (tt, 1 mA) | 1.039 V | ff_cold, 1 mA | missed | extracted core |
-| vout_1ma | 0.882 to 0.918 V | 0.8962 V | 1.039 V | ff_cold | missed | extracted core |
-| vout_1ma_mismatch | 0.882 to 0.918 V | 0.8913 V (tt, sample 6 of 10) | 0.8913 V | tt, sample 6 of 10 | met | extracted core |
-| undershoot | at most 300 mV | 329.4 mV | 385.4 mV | ss_hot | missed | extracted core |
-| settle_rise | at most 2 us | 0.5242 us | 1.104 us | ss_cold | met | extracted core |
-| overshoot | at most 200 mV | 291.1 mV | 385.6 mV | ff_hot | missed | extracted core |
-| settle_fall | at most 2 us | 1.889 us | 2.128 us | ss_hot | missed | extracted core |
-| ground_current | at most 25 uA | 14.56 uA | 14.56 uA | tt, iload 100 uA | met | extracted core |
-| enable_time | at most 10 us | 1.909 us | no figure | no figure at ff_cold | missed | extracted core |
-| line | at most 10 mV | 4.251 mV | 10.47 mV | ss_hot | missed | extracted core |
-| ripple | at most 10 mV | 2.235 mV (tt, iload 20 mA) | 8.458 mV | ff_cold, iload 100 uA | met | extracted core |
-| limit_cycle | at most 1 mV | 1.847 mV (tt, iload 20 mA) | 8.453 mV | ff_cold, iload 100 uA | missed | extracted core |
-| phase_margin | at least 45 deg | 16.27 deg | no figure | no figure at tt, iload 20 mA; ss_cold, iload 100 uA; ss_cold, iload 20 mA; ff_cold, iload 100 uA; ff_cold, iload 20 mA | missed | extracted core |
-| bias_startup | at most 2 us | 1.07 us | no figure | no figure at ff_cold | missed | extracted core |
-| model_undershoot | at most 15 % | 4.19 % | 8.19 % | ff_cold | met | model against extracted core |
+| function_tt | 0.882 to 0.918 V | 0.9032 V (tt, 1 mA) | 0.9032 V | tt, 1 mA | met | extracted core |
+| function | 0.882 to 0.918 V | 0.9032 V (tt, 1 mA) | 0.9032 V | tt, 1 mA | met | extracted core |
+| vout_1ma | 0.882 to 0.918 V | 0.9032 V | 0.9032 V | tt | met | extracted core |
+| vout_1ma_mismatch | 0.882 to 0.918 V | 0.9052 V (tt, sample 9 of 10) | 0.9052 V | tt, sample 9 of 10 | met | extracted core |
+| undershoot | at most 300 mV | 175.1 mV | 207.8 mV | ss_cold | met | extracted core |
+| settle_rise | at most 2 us | 0.3835 us | 1.032 us | ss_hot | met | extracted core |
+| overshoot | at most 200 mV | 158.4 mV | 180.5 mV | ff_hot | met | extracted core |
+| settle_fall | at most 2 us | 0.3714 us | 0.554 us | ff_hot | met | extracted core |
+| ground_current | at most 25 uA | 15 uA | 15 uA | tt, iload 100 uA | met | extracted core |
+| enable_time | at most 10 us | 1.822 us | 2.206 us | ss_cold | met | extracted core |
+| line | at most 10 mV | 3.084 mV | 3.995 mV | ss_hot | met | extracted core |
+| ripple | at most 10 mV | 3.476 mV (tt, iload 20 mA) | 5.291 mV | ss_hot, iload 20 mA | met | extracted core |
+| limit_cycle | at most 1 mV | 0.08711 mV (tt, iload 100 uA) | 1.956 mV | ss_cold, iload 100 uA | missed | extracted core |
+| phase_margin | at least 45 deg | 98.65 deg | no figure | no figure at ss_cold, iload 100 uA; ss_cold, iload 20 mA | missed | extracted core |
+| bias_startup | at most 2 us | 1.104 us | 1.132 us | ff_cold | met | extracted core |
+| model_undershoot | at most 15 % | 3.47 % | 8.63 % | ss_cold | met | model against extracted core |
 | logic_bench | at most 0 | 0 | 0 | no corner | met | RTL |
 | logic_reset | at most 0 | 0 | 0 | no corner | met | RTL |
 | flow_slack_slow | at least 0 ns | 0.3818 ns | 0.3818 ns | no corner | met | routed logic |
 | flow_slack_fast | at least 0 ns | 0.1535 ns | 0.1535 ns | no corner | met | routed logic |
 | flow_violations | at most 0 | 0 | 0 | no corner | met | routed logic |
-| ground_current_stretch (stretch) | at most 12 uA | 14.56 uA | 14.56 uA | tt, iload 100 uA | stretch, missed | extracted core |
-| deadzone_mismatch (stretch) | at most 15 % | 826.7 % (tt, sample 1 of 10) | 826.7 % | tt, sample 1 of 10 | stretch, missed | extracted core |
-| ripple_mid (own) | at most 10 mV | 4.308 mV (tt, iload 2 mA) | 440.8 mV | ff_cold, iload 2 mA | missed | extracted core |
-| replica_settle (own) | at most 1 LSB | 0 LSB | 1 LSB | ss_cold | met | extracted core |
-| overshoot_mid (own) | at most 200 mV | 228 mV (tt, ilow 1 mA) | 364.6 mV | ff_cold, ilow 1 mA | missed | extracted core |
-| settle_fall_mid (own) | at most 2 us | 0.624 us | no figure | no figure at ff_cold, ilow 1 mA; ff_cold, ilow 5 mA | missed | extracted core |
-| line_ramp (own) | at most 10 mV | 47.25 mV | 52.08 mV | ff_hot | missed | extracted core |
-| startup_peak (own) | at most 0.95 V | 1.18 V | 1.317 V | ff_hot | missed | extracted core |
-| calibrated_code (own) | 1 to 62 | 18 | 16 | ff_hot | met | extracted core |
-| calibrated_code_mismatch (own) | 1 to 62 | 14 (tt, sample 10 of 10) | 14 | tt, sample 10 of 10 | met | extracted core |
+| ground_current_stretch (stretch) | at most 12 uA | 15 uA | 15 uA | tt, iload 100 uA | stretch, missed | extracted core |
+| deadzone_mismatch (stretch) | at most 15 % | 51.57 % (tt, sample 9 of 10) | 51.57 % | tt, sample 9 of 10 | stretch, missed | extracted core |
+| ripple_mid (own) | at most 10 mV | 3.592 mV (tt, iload 10 mA) | 5.597 mV | ss_hot, iload 10 mA | met | extracted core |
+| replica_settle (own) | at most 1 LSB | 0 LSB | 0 LSB | tt | met | extracted core |
+| overshoot_mid (own) | at most 200 mV | 98.39 mV (tt, ilow 1 mA) | 98.57 mV | ff_hot, ilow 1 mA | met | extracted core |
+| undershoot_mid (own) | at most 300 mV | 107.9 mV (tt, ilow 1 mA) | 160.3 mV | ss_hot, ilow 1 mA | met | extracted core |
+| settle_fall_mid (own) | at most 2 us | 0.4001 us (tt, ilow 5 mA) | 0.4846 us | ff_cold, ilow 1 mA | met | extracted core |
+| line_ramp (own) | at most 10 mV | 59.36 mV | 71.95 mV | ff_hot | missed | extracted core |
+| startup_peak (own) | at most 0.95 V | 0.903 V | 0.9073 V | ff_hot | met | extracted core |
+| calibrated_code (own) | 1 to 62 | 19 | 16 | ff_hot | met | extracted core |
+| calibrated_code_mismatch (own) | 1 to 62 | 7 (tt, sample 4 of 10) | 7 | tt, sample 4 of 10 | met | extracted core |
 | sense_ratio (own) | 120 to 280 | 187.1 | 187.1 | tt | met | extracted core, block runs |
 
 <!-- end of results table -->
 
-Locked rows met: 11 of 21. Own rows met: 4 of 9. The locked rows not met are function,
-vout_1ma, undershoot, overshoot, settle_fall, enable_time, line, limit_cycle, phase_margin and
-bias_startup, and the own rows not met are ripple_mid, overshoot_mid, settle_fall_mid, line_ramp
-and startup_peak. Both stretch rows are missed. Most of the misses at ff_cold come from the two
-boosts answering each other at 1 mA (86 ns period). deadzone_mismatch reads the rest current of
-MN3 and MP3 at 100 uA against its tt value without mismatch (doc/design_notes.rst, Rest current
-of the output devices).
+Locked rows met: 19 of 21. Own rows met: 9 of 10. The locked rows not met are limit_cycle (a
+slow cycle of 1.0 to 2.0 mV at ss_cold) and phase_margin (no operating point without the
+transient fallback at ss_cold; the .ac reads 45.1 to 107.6 deg at the other corners), and the
+own row not met is line_ramp. Both stretch rows are missed. deadzone_mismatch reads the rest
+current of MN3 and MP3 at 100 uA against its tt value without mismatch (doc/design_notes.rst,
+Rest current of the output devices). The rate term (doc/rate_term.rst), a 6 pF capacitor from
+VOUT onto PG with boosts sized to its charge, brought the load steps, the middle loads and the
+start-up in; the rows before it are in doc/design_notes.rst (Rows with the rate term).
 
-The model matches the extracted core's light-to-heavy undershoot within 0.7 to 8.2 % at the five
-corners (doc/model.rst). On long packet-burst profiles (`make bursts`, doc/bursts.rst) it shows
-undershoots of up to 446 mV at ss_hot and a small limit cycle after one profile at tt; those
-figures come from the model and are not rows.
+The model matches the extracted core's light-to-heavy undershoot within 1.4 to 8.6 % at the five
+corners (doc/model.rst). On long packet-burst profiles (`make bursts`, doc/bursts.rst, run on the
+model before the rate term) it showed undershoots of up to 446 mV at ss_hot; those figures come
+from the model and are not rows.
 
 The drawn ring amplifier (`signoff run signoff/ringamp.toml`) ends in SIGNOFF PASS: zero DRC
 errors, an LVS match of 58 devices, 18,477 um2 (the 6 pF rate capacitor takes a fifth of it),
@@ -160,13 +162,14 @@ output of the last `signoff run signoff/ldo.toml`.
 
 ## Run times
 
-The CI run of commit 5fc5582 on 8 cores took 28 min 50 s in all (`.ci/run`, clean clone in a
-folder with capitals in its path, empty HOME), of which the LDO's spec check took 1470 s and its
-faults 193 s. The model bench takes about 90 s a corner, most of it in its transistor run with
-calibration. The longest single runs are the ff_cold holds of `steady` at 5, 2 and 1 mA (about
-391, 307 and 289 s), where the boosts answer each other, then `replica_settle` at ff_cold (about
-237 s), read from the timestamps of the run folders of that CI run. The own rows with the longest
-runs come first in signoff/ldo.toml, because signoff starts runs in row order.
+The CI run of commit 7057710 on 8 cores took 34 min 36 s in all (`.ci/run`, clean clone in a
+folder with capitals in its path, empty HOME), of which the LDO's spec check took 1767 s and its
+faults 237 s, over the 30-minute aim. A trial run of another worktree shared the machine during
+its first 15 minutes. The run before the rate term took 33 min 44 s (edf6883), with 10 minutes
+in the relaying ff_cold holds; the holds no longer relay, and the middle-load rows now hold 1, 2,
+3, 5 and 10 mA. The model bench takes about 90 s a corner, most of it in its transistor run with
+calibration. The own rows with the longest runs come first in signoff/ldo.toml, because signoff
+starts runs in row order.
 
 ## Layout
 
