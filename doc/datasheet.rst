@@ -75,7 +75,8 @@ Pins
      - ground of the core, the logic and the load
    * - EN
      - input
-     - enable, active high and asynchronous. Low powers down the bias, holds PG at VDD and resets the calibration
+     - enable, active high and asynchronous. Low powers down the bias, holds PG at VDD and resets the calibration.
+       EN must be held low until VDD is within 1.08 to 1.32 V, as it is the calibration logic's only reset (Start-up)
    * - CLK
      - input
      - calibration clock, 8 MHz. It is gated off inside the logic once READY is asserted
@@ -177,11 +178,15 @@ Start-up
 
 The start-up runs from EN alone and needs the clock only until READY.
 
-#. EN rises. The bias leaves power-down, and its start-up path injects a few uA into PB until
-   the reference runs. The soft-start node VREFS, emptied while EN was low, charges towards
-   VREF with a time constant of 0.3 us, and VOUT rises with it. The pull-down boost's current
-   path is opened by VREFS itself, so the boost grows with the soft start and can't drive VOUT
-   past the reference while its comparator still decides slowly at a low common mode.
+#. EN must be held low until VDD is within 1.08 to 1.32 V. The calibration logic has no power-on
+   reset and is cleared only by EN low. With EN high while VDD ramps it can keep its power-up
+   state, so READY may never be asserted, with the replica and the comparator left powered, or
+   the code may be wrong. EN then rises. The bias leaves power-down, and its start-up path
+   injects a few uA into PB until the reference runs. The soft-start node VREFS, emptied while
+   EN was low, charges towards VREF with a time constant of 0.3 us, and VOUT rises with it. The
+   pull-down boost's current path is opened by VREFS itself, so the boost grows with the soft
+   start and can't drive VOUT past the reference while its comparator still decides slowly at a
+   low common mode.
 #. The SAR's EN synchroniser takes three rising edges of CLK to release its reset.
 #. The SAR waits 17 clock edges (WAIT_CLOCKS = 16, counted from zero), about 2.1 us at 8 MHz, so
    that the bias and the ring amplifier settle before the first trial. CAL is high from the
@@ -196,7 +201,9 @@ The start-up runs from EN alone and needs the clock only until READY.
 READY is therefore asserted at the 32nd rising edge of CLK that sees EN high, 31 to 32 clock
 periods (3.9 to 4.0 us) after the EN edge depending on which clock edge first sees EN. In
 ``signoff sim`` runs at tt on commit 7b3632c READY rose 4.00 us after EN in ``startup`` and
-3.88 us after it in ``regulation``. The ``enable_time`` row (10 us) includes the calibration.
+3.88 us after it in ``regulation``. The ``enable_time`` figure is VOUT's entry into the 2 % band
+(0.882 to 0.918 V at 1 mA), which comes before the calibration ends. The regulator is
+calibrated at READY, 3.9 to 4.0 us after EN, within the 10 us of the specification.
 
 Curves
 ------

@@ -680,3 +680,22 @@ Checked by the reviewer and found to hold: the gate load on VREFS (about 10 fF o
 kickback onto VREFS, the stack's headroom at the lowest PG level at ss_hot, a 20 mA load at EN
 (about 5.5 us to enable), the line ramp (the gate is referred to VREF) and calibration (the
 replica and comparator do not use xmlsoft).
+
+Power-up sequence
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR82
+     - EN high while VDD ramps: no power-on reset, so READY may never rise (replica left
+       powered) or the code may be wrong.
+     - serious
+     - Datasheet: EN low until VDD is in range.
+     - None; the reset test starts with EN low.

@@ -101,13 +101,15 @@ Written by scripts/datasheet.py from CI run of commit 7057710.
 
 <!-- end of results table -->
 
-Locked rows met: 19 of 21. Own rows met: 9 of 10. The locked rows not met are limit_cycle (a
-slow cycle of 1.0 to 2.0 mV at ss_cold) and phase_margin (no operating point without the
-transient fallback at ss_cold; the .ac reads 45.1 to 107.6 deg at the other corners), and the
-own row not met is line_ramp. Both stretch rows are missed. deadzone_mismatch reads the rest
-current of MN3 and MP3 at 100 uA against its tt value without mismatch (doc/design_notes.rst,
-Rest current of the output devices). The rate term (doc/rate_term.rst), a 6 pF capacitor from
-VOUT onto PG with boosts sized to its charge, brought the load steps, the middle loads and the
+Locked rows met: 19 of 21. Own rows met: 9 of 10. The locked rows not met are limit_cycle (a slow
+cycle of 1.0 to 2.0 mV at ss_cold) and phase_margin (no operating point without the transient
+fallback at ss_cold; the .ac reads 45.1 to 107.6 deg at the other corners), and the own row not
+met is line_ramp. Both stretch rows are missed. The enable_time figure is VOUT's entry into the
+2 % band, which comes before the calibration ends. The regulator is calibrated at READY, 3.9 to
+4.0 us after EN, within the 10 us of the specification. deadzone_mismatch reads the rest current
+of MN3 and MP3 at 100 uA against its tt value without mismatch (doc/design_notes.rst, Rest
+current of the output devices). The rate term (doc/rate_term.rst), a 6 pF capacitor from VOUT
+onto PG with boosts sized to its charge, brought the load steps, the middle loads and the
 start-up in; the rows before it are in doc/design_notes.rst (Rows with the rate term).
 
 The model matches the extracted core's light-to-heavy undershoot within 1.4 to 8.6 % at the five
