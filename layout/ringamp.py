@@ -51,7 +51,6 @@ RHIGH = "rhigh"
 CMIM = "cap_cmim"
 WIRE_ESTIMATES = {"cparasitic", "rparasitic"}
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
-BIAS = {"NB", "PB"}    # steady gate lines, whose length costs no speed
 
 # ROWS
 # From the bottom, each row left to right. A row holds the NMOS and PMOS halves of a stage over
@@ -105,16 +104,11 @@ def read_subcircuit(path, name):
         line = raw.split(";")[0].strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif re.fullmatch(r"\*\s+[A-Z][A-Z0-9 -]*", line) or not raw.strip():
-            lines.append(line or "*")
         elif line and not line.startswith("*"):
             lines.append(line)
-    paragraph = 0
     for line in lines:
         words = line.split()
-        if words[0] == "*":
-            paragraph += 1
-        elif words[0].lower() == ".subckt" and words[1] == name:
+        if words[0].lower() == ".subckt" and words[1] == name:
             inside, ports = True, words[2:]
         elif inside and words[0].lower() == ".ends":
             break
@@ -124,7 +118,7 @@ def read_subcircuit(path, name):
             model = nodes.pop()
             if model.lower() in WIRE_ESTIMATES:
                 continue
-            devices.append({"name": words[0], "nodes": nodes, "model": model, "params": params, "paragraph": paragraph})
+            devices.append({"name": words[0], "nodes": nodes, "model": model, "params": params})
     if not ports:
         raise SystemExit(f"no .subckt {name} in {path}")
     return ports, devices
@@ -312,7 +306,7 @@ def cap_unit(kit, name, w, l, top_net, bottom_net):
 # DEVICES
 
 def units_for(kit, devices):
-    """The units to draw in schematic order, as (paragraph, unit), each matched group where its first device stood."""
+    """The units to draw in schematic order, each matched group where its first device stood."""
     by_name = {device["name"]: device for device in devices}
     supply = {NMOS: SUPPLY["nmos"], PMOS: SUPPLY["pmos"]}
     leaders = {group["pair"][group["order"][1]]: group for group in MATCHED}
@@ -325,7 +319,7 @@ def units_for(kit, devices):
             raise SystemExit(f"{device['name']}: bulk {bulk}, but every {device['model']} sits on {supply[device['model']]}")
 
     for device in devices:
-        p, nodes, model, paragraph = device["params"], device["nodes"], device["model"], device["paragraph"]
+        p, nodes, model = device["params"], device["nodes"], device["model"]
         if device["name"] in leaders:
             group = leaders[device["name"]]
             for n, letter in enumerate(group["order"]):
@@ -339,7 +333,7 @@ def units_for(kit, devices):
                 half_ng = ng // 2 if ng % 2 == 0 else ng
                 unit = mos_unit(kit, label, member["model"], w / 2, l, half_ng, *nets)
                 unit.block = device["name"]
-                ordered.append((paragraph, unit))
+                ordered.append(unit)
             continue
         if device["name"] in members:
             continue
@@ -354,7 +348,7 @@ def units_for(kit, devices):
             unit = cap_unit(kit, device["name"], microns(p["w"]), microns(p["l"]), nodes[0], nodes[1])
         else:
             raise SystemExit(f"{device['name']}: no drawing for {model}")
-        ordered.append((paragraph, unit))
+        ordered.append(unit)
     return ordered
 
 
@@ -385,7 +379,7 @@ def place_row(units):
 def rows_of(ordered):
     """The units of ROWS, row by row, each name standing for its device or matched group."""
     blocks = {}
-    for _, unit in ordered:
+    for unit in ordered:
         blocks.setdefault(unit.block, []).append(unit)
     rows = []
     for names in ROWS:
@@ -458,7 +452,7 @@ def draw(ports, ordered, kit):
     # Two nets of one device on neighbouring tracks couple across its gain (a gate and its
     # drain above all), which slowed the boost comparators enough to start a limit cycle.
     conflicts = set()
-    for _, unit in ordered:
+    for unit in ordered:
         signals = {net for net, _, _ in unit.drops} - set(SUPPLY.values())
         conflicts |= {frozenset((a, b)) for a in signals for b in signals if a != b}
 
@@ -543,7 +537,7 @@ def main():
     kit = Kit(library)
     ordered = units_for(kit, devices)
     top = draw(ports, ordered, kit)
-    for _, unit in ordered:
+    for unit in ordered:
         library.add(unit.cell)
     library.add(top)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
