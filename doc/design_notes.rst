@@ -305,11 +305,12 @@ simulates the extraction (see Rows on the extracted core), and the estimate is g
 
 The first placement split the pull-down comparator over two rows, its PMOS half at the end of
 one and its NMOS half in the next, so lad, lo and lon climbed between rows on Metal4. The
-placement now keeps each paragraph of the schematic in one row, gives the pull-down drive
-(xmlsc, xmlrest and the fade network) a paragraph of its own, tries both well orders for each
-paragraph, and leaves the bias lines NB and PB out of the net length it shortens, because
-their length costs no speed. Extracted wiring on a few nodes, in fF (``signoff extract`` of
-each placement, summed over every capacitance the node has):
+second placement kept each paragraph of the schematic in one row, gave the pull-down drive
+(xmlsc, xmlrest and the fade network) a paragraph of its own, tried both well orders for each
+paragraph, and left the bias lines NB and PB out of the net length it shortened, because
+their length costs no speed. The rows are now written down in the ROWS table of
+layout/ringamp.py, and no placement is searched. Extracted wiring on a few nodes, in fF
+(``signoff extract`` of each placement, summed over every capacitance the node has):
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +335,7 @@ each placement, summed over every capacitance the node has):
      - 4.0
      - 7.2
      - 10.4
-   * - now
+   * - second
      - 24.1
      - 7.5
      - 6.1
@@ -371,7 +372,7 @@ first placement's extraction with one group of its capacitances taken out at a t
    * - without any wiring
      - 237
      - 258
-   * - extraction, placement now
+   * - extraction, second placement
      - 329
      - 291
    * - schematic, no wire loads
@@ -388,7 +389,7 @@ its own (see the next section). Doubling both comparator tails on the extraction
 and doubling the release sink of the pull-down boost as well gave 411 mV, because the boost then
 lets go sooner.
 
-On the extraction of the placement now, at tt: ``regulation`` reads 0.8962 V at 1 mA (code
+On the extraction of the second placement, at tt: ``regulation`` reads 0.8962 V at 1 mA (code
 42), ``startup`` enters the band 1.92 us after EN but peaks at 1.180 V, and ``load_step`` with
 ilow = 1 mA overshoots by 228 mV (134 mV on the schematic, own row 200 mV). The first
 placement's extraction peaked at 0.901 V in ``startup`` at tt, so the start-up peak is as
